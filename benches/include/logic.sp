@@ -1,0 +1,33 @@
+* Calibration FSM in d_cosim, with the kit buffers on both sides of its bridges.
+* Clock and reset come through 50 ohm into kit buffers; the FSM's outputs reach the
+* front end through dac_bridge (100 ps edges) and kit buffers on the digital supply vdig.
+
+* CLOCK AND RESET
+VCLKSRC clk_src 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
+RCLK clk_src clk_pad 50
+CCLK clk_pad 0 20f
+XCLKBUF clk_pad 0 0 vdig vdig clk_buf sky130_fd_sc_hd__buf_2
+VRSTSRC rst_src 0 pwl(0 0 {t_release} 0 {t_release + 0.2n} {vdd})
+RRST rst_src rst_pad 50
+CRST rst_pad 0 20f
+XRSTBUF rst_pad 0 0 vdig vdig rst_buf sky130_fd_sc_hd__buf_2
+XCMPBUF cmp_out 0 0 vdig vdig cmp_buf sky130_fd_sc_hd__buf_1
+
+* FSM
+ATODIG [cmp_buf rst_buf clk_buf] [cmp_dig rst_dig clk_dig] to_digital
+AFSM [cmp_dig rst_dig clk_dig] [done_dig en_dig cclk_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig] fsm
+ATOANA [done_dig en_dig cclk_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig]
++ [done en_drv cclk_drv c5_drv c4_drv c3_drv c2_drv c1_drv c0_drv] to_analog
+.model fsm d_cosim simulation="$ROOT/build/rtl/cal_fsm_cosim.so" delay=100p
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* DRIVERS INTO THE FRONT END
+XBEN en_drv 0 0 vdig vdig cmp_en sky130_fd_sc_hd__buf_2
+XBCLK cclk_drv 0 0 vdig vdig cmp_clk sky130_fd_sc_hd__buf_2
+XBD5 c5_drv 0 0 vdig vdig d5 sky130_fd_sc_hd__buf_2
+XBD4 c4_drv 0 0 vdig vdig d4 sky130_fd_sc_hd__buf_2
+XBD3 c3_drv 0 0 vdig vdig d3 sky130_fd_sc_hd__buf_2
+XBD2 c2_drv 0 0 vdig vdig d2 sky130_fd_sc_hd__buf_2
+XBD1 c1_drv 0 0 vdig vdig d1 sky130_fd_sc_hd__buf_2
+XBD0 c0_drv 0 0 vdig vdig d0 sky130_fd_sc_hd__buf_2

@@ -1,0 +1,21 @@
+Runeye input-referred noise current with the photodiode model
+.include cells/runeye.spice
+.include benches/include/frontend.sp
+.include benches/include/midcode.sp
+
+VDD vdd 0 {vdd}
+IREF vdd ibias 20u
+IPD 0 pd dc 0 ac 1
+
+
+.control
+op
+source benches/include/print_op.ctl
+* one summary point a decade gives every source's integrated share in noise2
+noise v(outp, outn) ipd dec 20 1e4 250e6 1
+setplot noise2
+let in_rms_na = inoise_total * 1e9
+echo "in_rms_na = $&in_rms_na"
+print all > noise_sources.txt
+.endc
+.end

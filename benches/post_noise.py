@@ -1,0 +1,60 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from runeye_meas import MeasurementError
+
+# instance paths in the front end, first match wins
+GROUPS = [
+    ("rd", r"xdut\.xcore\.xrd[sr]\."),
+    ("input_sink", r"xdut\.xcore\.x(ms[sr]|rss[sr])\."),
+    ("booster", r"xdut\.xcore\.x(mb[sr]|rb[sr]|rsb[sr])\."),
+    ("m1", r"xdut\.xcore\.xm1[sr]\."),
+    ("gain_stage", r"xdut\.xgain\."),
+    ("dac", r"xdut\.xdac\."),
+    ("bias", r"xdut\.xbias\."),
+    ("comparator", r"xdut\.xcmp\."),
+    ("next_stage", r"xload"),
+]
+
+# device totals only: a MOS total ends in its model name, a resistor in its body or head
+DEVICE = re.compile(r"^inoise_total[._](?P<path>\S+?\.(msky130_fd_pr__\w+|rbody|rhead|\w+))\s*=\s*(?P<value>\S+)$")
+PART = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_thermal$|_flicker$")
+
+path = Path(os.environ["SIGNOFF_DIR"]) / "noise_sources.txt"
+if not path.is_file():
+    raise MeasurementError(f"{path}: missing")
+
+total = None
+shares = {name: 0.0 for name, _ in GROUPS}
+other = 0.0
+for line in path.read_text().splitlines():
+    line = line.strip()
+    if line.startswith("inoise_total ="):
+        total = float(line.split("=")[1])
+        continue
+    match = DEVICE.match(line)
+    if not match or PART.search(match.group("path")):
+        continue
+    value = float(match.group("value"))
+    for name, pattern in GROUPS:
+        if re.search(pattern, match.group("path")):
+            shares[name] += value**2
+            break
+    else:
+        other += value**2
+
+if total is None or not math.isfinite(total) or total <= 0:
+    raise MeasurementError(f"{path}: no inoise_total")
+accounted = math.sqrt(sum(shares.values()) + other)
+if abs(accounted - total) > 0.05 * total:
+    raise MeasurementError(f"sources add to {accounted:.3g} A, not the total {total:.3g} A")
+
+print("Input noise by source, nA rms to 250 MHz (rss adds to the total):")
+for name, _ in GROUPS:
+    print(f"  {name:12s} {math.sqrt(shares[name]) * 1e9:7.1f}")
+print(f"  {'other':12s} {math.sqrt(other) * 1e9:7.1f}")

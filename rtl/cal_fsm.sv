@@ -1,0 +1,71 @@
+// Successive-approximation controller that trims the Runeye front-end offset after reset.
+module cal_fsm (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [5:0] code,
+    output logic       cmp_clk,
+    output logic       cmp_en,
+    output logic       done
+);
+
+    typedef enum logic [1:0] {
+        SETTLE,
+        FIRE,
+        DECIDE,
+        FINISHED
+    } state_t;
+
+    localparam logic [3:0] SETTLE_CYCLES = 4'd12;  // 600 ns at 20 MHz
+    localparam logic [5:0] MID_CODE      = 6'b100000;
+
+    state_t     state;
+    logic [3:0] settle_count;
+    logic [5:0] trial;                             // one-hot, bit under test
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= SETTLE;
+            settle_count <= '0;
+            trial        <= MID_CODE;
+            code         <= MID_CODE;
+            cmp_clk      <= 1'b0;
+            cmp_en       <= 1'b0;                  // preamp off while held in reset
+            done         <= 1'b0;
+        end else begin
+            case (state)
+                // BIAS AND ANALOG CHAIN SETTLING
+                SETTLE: begin
+                    cmp_en       <= 1'b1;
+                    settle_count <= settle_count + 4'd1;
+                    if (settle_count == SETTLE_CYCLES - 4'd1)
+                        state <= FIRE;
+                end
+
+                // FIRE COMPARATOR
+                FIRE: begin
+                    cmp_clk <= 1'b1;
+                    state   <= DECIDE;
+                end
+
+                // A high cmp means the output is above zero, so the trial bit is cleared.
+                DECIDE: begin
+                    cmp_clk <= 1'b0;
+                    code    <= (cmp ? code & ~trial : code) | (trial >> 1);
+                    trial   <= trial >> 1;
+                    if (trial[0])
+                        state <= FINISHED;
+                    else
+                        state <= FIRE;
+                end
+
+                // HOLD UNTIL NEXT RESET
+                FINISHED: begin
+                    cmp_en <= 1'b0;
+                    done   <= 1'b1;
+                end
+            endcase
+        end
+    end
+
+endmodule
