@@ -37,6 +37,7 @@ for bit in range(6):
 print_figure("cal_cycles", cycles)
 print_figure("cal_code", code)
 print_figure("offset_mv", abs(idle("vdiff")), 1e3)
+print_figure("residual_mv", idle("vdiff"), 1e3)
 print_figure("offset_raw_mv", abs(window_mean(t, data["vdiff"], *UNTRIMMED_WINDOW)), 1e3)
 print_figure("idd_ma", idle("idd"), 1e3)
 print_operating_points(data, start, stop)

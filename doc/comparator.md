@@ -38,7 +38,9 @@ The SR latch was first driven straight from the StrongARM outputs with NAND gate
 
 ## Simulated performance
 
-All figures come from schematic simulations in ngspice with the kit models. No layout parasitics are included apart from the estimated wire loads in the netlist. In the testbench, `clk` and `en` come from `sky130_fd_sc_hd__buf_2` cells and `out` drives a `sky130_fd_sc_hd__buf_1`. The inputs are driven through 600 ohm, `clk` is high for 50 ns and low for 50 ns, and the tail is biased from a 10 uA diode.
+The block runs below used the earlier `vbn` line of 10 uA per 2 um with a w=12 tail. The tail is now w=24 on the line of 10 uA per 4 um, the same 60 uA at a lower saturation voltage, and the block runs were not repeated. In the front end the comparator decides every calibration of the `cal` and `eye` benches at every corner and in the 40 mismatch samples.
+
+All figures come from schematic simulations in ngspice with the kit models. They come from block-level testbenches run while the block was designed. Those decks are not kept in the repository, so these figures cannot be rerun from it; the front end's benches under `signoff` exercise the block in place. No layout parasitics are included apart from the estimated wire loads in the netlist. In the testbench, `clk` and `en` come from `sky130_fd_sc_hd__buf_2` cells and `out` drives a `sky130_fd_sc_hd__buf_1`. The inputs are driven through 600 ohm, `clk` is high for 50 ns and low for 50 ns, and the tail is biased from a 10 uA diode.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|----|---------|--------|
@@ -67,7 +69,7 @@ Ten seeds give only a rough sigma, with a 90% confidence range of about 0.7 to 1
 
 ## Connecting the block
 
-- `en` connects the tail gate to `vbn` through a transmission gate. When `en` rises, the discharged tail gate shares charge with `vbn`, which fell from 0.78 V to 0.15 V at tt in the testbench and recovered within 6 ns. In the front end `vbn` is shared with the gain stage tails, whose gate area and the bias block's 0.2 pF decoupling hold it (see the front end's own runs).
+- `en` connects the tail gate to `vbn` through a transmission gate. When `en` rises, the discharged tail gate shares charge with `vbn`, which fell from 0.78 V to 0.15 V at tt in the testbench and recovered within 6 ns. In the front end `vbn` is shared with the gain stage tails, whose gate area and the bias block's 0.2 pF decoupling hold it: in a scratch copy of the `cal` run at tt, `vbn` dipped by 30 mV when `en` rose and had recovered long before the first decision, 600 ns later.
 - At ss_cold the preamplifier current reaches 89% of its final value 40 ns after `en` rises and 98% after 80 ns. `en` should rise at least 100 ns before the first decision that matters.
 - `out` keeps its last value while `en` is low. After power-up it is unknown until the first evaluation.
 - The inputs may change at any time while `clk` is low. The preamplifier settles within a few nanoseconds.

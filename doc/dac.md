@@ -41,7 +41,7 @@ The subcircuit line is `.subckt dac d0 d1 d2 d3 d4 d5 cal iout_sig iout_rep vbp 
 
 ## Simulated performance
 
-All figures are schematic simulations in ngspice 45 with the kit models, nominal devices unless stated. The benches use an ideal 8 uA sink into the 8-unit diode for `vbp`. The outputs are held at 0.6 V or 0.75 V. For the transients each output is terminated like an RGC input, a 100 ohm resistor to the held voltage with 0.5 pF at the port. The d inputs are ideal sources with 150 ps edges.
+All figures are schematic simulations in ngspice 45 with the kit models, nominal devices unless stated. They come from block-level testbenches run while the block was designed. Those decks are not kept in the repository, so these figures cannot be rerun from it; the front end's benches under `signoff` exercise the block in place. The benches use an ideal 8 uA sink into the 8-unit diode for `vbp`. The outputs are held at 0.6 V or 0.75 V. For the transients each output is terminated like an RGC input, a 100 ohm resistor to the held voltage with 0.5 pF at the port. The d inputs are ideal sources with 150 ps edges.
 
 ### Static transfer
 
