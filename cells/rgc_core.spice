@@ -9,7 +9,7 @@ XRDS vdd out_sig vss sky130_fd_pr__res_high_po w=2 l=13.38                      
 XMSS in_sig vbs sink_sig vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3     ; input sink, 220 uA
 XRSSS sink_sig vss vss sky130_fd_pr__res_high_po w=2 l=7.99                                         ; 1.5 k degeneration, sets the sink noise
 
-* REPLICA SIDE
+* REPLICA SIDE, same devices as the signal side
 XM1R out_rep gate_rep in_rep vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3
 XMBR gate_rep in_rep boost_rep vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
 XRBR vdd gate_rep vss sky130_fd_pr__res_high_po w=1 l=8.05

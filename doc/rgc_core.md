@@ -11,6 +11,8 @@ The core holds the signal RGC and its replica, drawn alike. Each side has a comm
 | MS | nfet_01v8 40/1 | input sink, 217 uA, mirrored from the bias block's one-tenth copy |
 | RSS | 1.5 k (res_high_po, w=2) | degeneration, sets the sink's noise |
 
+The device currents in the table come from a scratch operating-point run of the core with the bias block and the gain stage at tt, schematic.
+
 ## Operating point
 
 From `make review` (the `ac` bench's operating point at each corner, schematic, mid-code, calibration off):
