@@ -11,7 +11,7 @@ A low-threshold NMOS pair with `res_high_po` loads and a tail mirrored from `vbn
 | Follower sinks | nfet_01v8 48/1 | 120 uA each |
 | Well junction | 30 fF estimated, outp and outn to vdd | see the note on the pw2dn diode model |
 
-The stage must take its own output as input (the next stage is another `gain_stage`). That sets `vdd - V_RL - Vgs_follower - Vgs_pair` at least the tail's saturation voltage at ss_cold, and drove three choices: a 0.1 V load drop, a longer low-threshold pair and followers, and the bias block's `vbn` at 10 uA per 4 um (about 0.11 V saturation voltage at ss_cold, where 10 uA per 2 um gave 0.15 V).
+The stage must take its own output as input (the next stage is another `gain_stage`). That sets `vdd - V_RL - Vgs_follower - Vgs_pair` at least the tail's saturation voltage at ss_cold, and drove three choices: a 0.1 V load drop, a longer low-threshold pair and followers, and the bias block's `vbn` at 10 uA per 4 um (about 0.11 V saturation voltage at ss_cold, where 10 uA per 2 um gave 0.15 V, both from scratch operating-point runs).
 
 ## Operating point
 
