@@ -13,28 +13,22 @@ sys.path.insert(0, str(ROOT))
 
 from runeye_meas import MeasurementError, read_wrdata
 from runeye_meas.loop import loop_gain, phase_margin
+from runeye_meas.netlist import cut_gates
 from runeye_meas.waveform import print_figure
 
-SIDES = {"sig": "XM1S", "rep": "XM1R"}
+SIDES = ("sig", "rep")
 
 
 def open_core(netlist):
-    """Copy of rgc_core with each M1 gate cut from its booster drain, both ends brought out as ports."""
-    match = re.search(r"^\.subckt\s+rgc_core\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
-    if not match:
-        raise MeasurementError("rgc_core not found in the netlist")
-    ports, body = match.group(1), match.group(2)
-    lines = body.splitlines()
-    for side, name in SIDES.items():
-        found = [i for i, line in enumerate(lines) if line.split()[:1] == [name]]
-        if len(found) != 1:
-            raise MeasurementError(f"{name} not found once in rgc_core")
-        fields = lines[found[0]].split()
-        if fields[2] != f"gate_{side}":
-            raise MeasurementError(f"{name}'s gate is {fields[2]}, not gate_{side}")
-        fields[2] = f"m1g_{side}"
-        lines[found[0]] = " ".join(fields)
-    return f".subckt rgc_core_open {ports} gate_sig m1g_sig gate_rep m1g_rep\n" + "\n".join(lines) + "\n.ends rgc_core_open\n"
+    """rgc_core with each M1 gate cut from its booster drain, both ends brought out as ports.
+
+    M1 is found by its terminals (gate on gate_SIDE, channel between in_SIDE and out_SIDE),
+    so the same bench opens the schematic and the extracted core, whose devices are renamed.
+    """
+    cuts = {f"gate_{side}": (f"m1g_{side}", (f"in_{side}", f"out_{side}")) for side in SIDES}
+    core_open, moved = cut_gates(netlist, "rgc_core", cuts)
+    print("M1 devices cut: " + ", ".join(f"{count} on {net}" for net, count in moved.items()))
+    return core_open
 
 
 def deck(side, netlist_path, header_path, core_open):

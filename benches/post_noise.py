@@ -7,13 +7,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from runeye_meas import MeasurementError
+from runeye_meas.netlist import core_groups
 
-# instance paths in the front end, first match wins
-GROUPS = [
-    ("rd", r"xdut\.xcore\.xrd[sr]\."),
-    ("input_sink", r"xdut\.xcore\.x(ms[sr]|rss[sr])\."),
-    ("booster", r"xdut\.xcore\.x(mb[sr]|rb[sr]|rsb[sr])\."),
-    ("m1", r"xdut\.xcore\.xm1[sr]\."),
+CORE_GROUPS = ["rd", "input_sink", "booster", "m1"]
+CORE_DEVICE = re.compile(r"xdut\.xcore\.([^.]+)\.")
+
+# instance paths in the front end outside the core, first match wins
+GROUPS = [(name, None) for name in CORE_GROUPS] + [
     ("gain_stage", r"xdut\.xgain\."),
     ("dac", r"xdut\.xdac\."),
     ("bias", r"xdut\.xbias\."),
@@ -25,9 +25,16 @@ GROUPS = [
 DEVICE = re.compile(r"^inoise_total[._](?P<path>\S+?\.(msky130_fd_pr__\w+|rbody|rhead|\w+))\s*=\s*(?P<value>\S+)$")
 PART = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_thermal$|_flicker$")
 
-path = Path(os.environ["SIGNOFF_DIR"]) / "noise_sources.txt"
+run = Path(os.environ["SIGNOFF_DIR"])
+path = run / "noise_sources.txt"
 if not path.is_file():
     raise MeasurementError(f"{path}: missing")
+
+# The core's devices are grouped by their terminals, because an extracted core renames them.
+netlist = run / "cells.spice"
+if not netlist.is_file():
+    raise MeasurementError(f"{netlist}: missing")
+core = core_groups(netlist.read_text())
 
 total = None
 shares = {name: 0.0 for name, _ in GROUPS}
@@ -41,7 +48,17 @@ for line in path.read_text().splitlines():
     if not match or PART.search(match.group("path")):
         continue
     value = float(match.group("value"))
-    for name, pattern in GROUPS:
+    device = CORE_DEVICE.search(match.group("path"))
+    if device:
+        group = core.get(device.group(1))
+        if group is None:
+            raise MeasurementError(f"{match.group('path')}: not a device of rgc_core's netlist")
+        if group == "dummy":
+            other += value**2
+        else:
+            shares[group] += value**2
+        continue
+    for name, pattern in GROUPS[len(CORE_GROUPS):]:
         if re.search(pattern, match.group("path")):
             shares[name] += value**2
             break

@@ -1,9 +1,9 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
 from .errors import MeasurementError
+from .table import read_table
 
 
 def read_wrdata(path, names):
@@ -12,27 +12,10 @@ def read_wrdata(path, names):
     wrdata writes the scale before every vector, so a file of n vectors has 2n columns.
     Returns a dict of the scale (key "x") and each named vector.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such data file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.strip()
-        if not text:
-            continue
-        try:
-            rows.append([float(field) for field in text.split()])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a row of numbers: {text[:60]!r}") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows of data")
-
     width = 2 * len(names)
-    if any(len(row) != width for row in rows):
-        raise MeasurementError(f"{path}: expected {width} columns for {len(names)} vectors")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: holds a value that is not finite")
+    table = read_table(path, width)
+    if len(table) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
 
     scale = table[:, 0]
     for column in range(2, width, 2):
