@@ -26,7 +26,7 @@ test: setup
 	$(PYTHON) -m pytest
 
 # MAIN JOB: the whole front end calibrating and taking PRBS7 at the typical corner
-eye: setup
+eye: setup layout
 	signoff sim $(CONFIG) eye --corner tt
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) benches/plot.py build/plots
@@ -35,12 +35,13 @@ eye: setup
 plots: eye
 	cp build/plots/eye_tt.png build/plots/ac_tt.png doc/img/
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/rgc_core.toml
 	signoff run $(CONFIG)
 
 # DESIGN REVIEW RUNS: rounding either side of half a step, headroom at every corner,
 # noise by source at tt and ff_hot
-review: setup
+review: setup layout
 	mkdir -p build/review
 	for corner in tt ss_cold; do for input in 0.7 1.3; do \
 	  signoff sim $(CONFIG) cal --corner $$corner --samples 0 --at input_ua=$$input | head -n 1; done; done \
@@ -53,3 +54,56 @@ review: setup
 
 clean:
 	rm -rf build
+
+# DRAWN CORE: the GDS from the kit's device generators, and a picture of it
+.PHONY: layout layout-png layout-caps
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits with status 0 after a script error, so the GDS is removed first and checked afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/rgc_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rgc_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/rgc_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	grep '^rgc_core:' build/layout/magic.log
+
+layout-png: layout
+	klayout -zz -r layout/render_png.py
+
+# wiring capacitance of each signal and replica twin net, from signoff's extraction
+layout-caps: layout
+	signoff extract signoff/rgc_core.toml rgc_core
+	$(PYTHON) layout/net_capacitance.py build/extracted/rgc_core.spice
+
+# BLOCK BENCHES, CROSSINGS AND TRIM RANGE: outside CI, each run's log under build/
+# A failed run prints its log and stops the target.
+.PHONY: blocks crossings range
+BLOCKS := benches/blocks/blocks.toml
+CROSSINGS := benches/crossings.toml
+
+blocks: setup
+	mkdir -p build/blocks
+	signoff sim $(BLOCKS) comparator dac -j 3 --out build/blocks/nominal > build/blocks/nominal.log 2>&1 \
+	  || { cat build/blocks/nominal.log; exit 1; }
+	signoff sim $(BLOCKS) comparator --corner tt,ss_cold --samples 40 -j 3 --out build/blocks/comparator \
+	  > build/blocks/comparator.log 2>&1 || { cat build/blocks/comparator.log; exit 1; }
+	signoff sim $(BLOCKS) dac --corner tt,ss_cold --samples 20 -j 3 --out build/blocks/dac \
+	  > build/blocks/dac.log 2>&1 || { cat build/blocks/dac.log; exit 1; }
+	for corner in tt ss_cold; do \
+	  $(PYTHON) benches/blocks/summarize.py build/blocks/comparator/spec/comparator $$corner --least 40 || exit 1; \
+	  $(PYTHON) benches/blocks/summarize.py build/blocks/dac/spec/dac $$corner --least 20 || exit 1; \
+	done > build/blocks/summary.log
+	cat build/blocks/nominal.log build/blocks/summary.log
+
+crossings: setup layout
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) ac noise loop cal comparator dac -j 3 --out build/crossings/sim \
+	  > build/crossings/run.log 2>&1 || { cat build/crossings/run.log; exit 1; }
+	cat build/crossings/run.log
+
+range: setup layout
+	mkdir -p build/range
+	signoff sim $(CONFIG) cal --corner tt,ss_cold,ff_hot --samples 0 --at input_ua=-50,-25,25,50 -j 3 \
+	  --out build/range/sim > build/range/run.log 2>&1 || { cat build/range/run.log; exit 1; }
+	cat build/range/run.log

@@ -16,39 +16,64 @@ Runeye is a self-calibrating optical receiver front end for a 300 Mb/s fibre lin
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/runeye.toml` on the schematic (no layout is drawn yet), with the kit's models at five corners: tt (1.8 V, 27 C), ss at 1.65 V and -40 or 125 C with resistors and capacitors high, ff at 1.95 V and -40 or 125 C with them low. The mismatch rows are 20 fixed-seed samples of the `cal` bench at tt and at ss_cold.
+Every figure in the first table comes from one run of `signoff run signoff/runeye.toml` with the kit's models at five corners: tt (1.8 V, 27 C), ss at 1.65 V and -40 or 125 C with resistors and capacitors high, ff at 1.95 V and -40 or 125 C with them low. The RGC core is simulated as extracted from its layout (capacitance only), and the gain stage, DAC, comparator and bias block as schematics with estimated wire loads, since they are not drawn. signoff words such a run "met on the schematic" because part of it is schematic. The mismatch rows are 20 fixed-seed samples of the `cal` bench at tt and at ss_cold.
 
 | Row | Specification | tt | Worst | Where |
 |---|---|---|---|---|
-| Transimpedance at 1 MHz | at least 66 dBOhm | 71.4 | 68.2 | ff_hot |
-| -3 dB bandwidth | at least 250 MHz (stretch 300) | 502 | 410 | ss_hot |
+| Transimpedance at 1 MHz | at least 66 dBOhm | 71.4 | 68.1 | ff_hot |
+| -3 dB bandwidth | at least 250 MHz (stretch 300) | 508 | 413 | ss_hot |
 | Input noise to 250 MHz, from .noise | at most 200 nA | 112 | 139 | ff_hot |
-| RGC loop phase margin | at least 45 deg | 101 | 101 | tt |
+| RGC loop phase margin | at least 45 deg | 102 | 102 | tt |
 | PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.2 | 99.0 | ss_cold |
 | Calibration cycles | at most 64 | 25 | 25 | every corner |
 | Offset after trim, nominal devices | at most 15 mV | 0.03 | 0.03 | ss_cold |
-| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 5.5 | 7.2 | ss_cold |
-| Offset before trim, 20 mismatch samples | reported | 15.7 | 21.4 | ss_cold |
+| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 4.9 | 6.2 | ss_cold |
+| Offset before trim, 20 mismatch samples | reported | 19.6 | 25.7 | ss_cold |
 | Supply current after calibration | at most 8 mA at tt | 1.57 | | |
 
-The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
+The stretch offset row (5 mV) is met at tt and missed at ss_cold. It gates nothing, and the DAC note sets out what the residual is made of and what would reach 5 mV. The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
 
 ![Eye at tt](doc/img/eye_tt.png)
 
 ![Transimpedance at tt](doc/img/ac_tt.png)
 
-Both plots come from `make eye` (the `eye` and `ac` benches at tt, schematic). Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints: the Verilog-A model, the logic bench, the FSM's flow, the drawn core, the planted faults, the range-crossing runs and the datasheet.
+Both plots come from `make eye` (the `eye` and `ac` benches at tt, extracted core).
+
+### Drawn core
+
+`signoff run signoff/rgc_core.toml` signs off the drawn core alone: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and the `core` bench's bandwidth on the extracted core (the core with the photodiode model, its bias and the gain stage as its load) at every corner. Its area is 2518.9 um2 (`rgc_core.area_um2`, 30.1 x 83.6 um), with the MIM dummy below the array.
+
+| Figure | Specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Core bandwidth, extracted (MHz) | at least 250 | 551.8 | 486.5 | 454.9 | 626.5 | 581.6 |
+
+<img src="doc/img/rgc_core_layout.png" alt="rgc_core layout" width="200">
+
+The layout and its common-centroid floorplan are described in the rgc_core note. `make crossings` runs the short benches at the range crossings that the five corners leave out, and `make range` runs the calibration with known input currents near the ends of the trim range (crossings note). Both are outside CI, and every row holds there.
+
+### Planted faults
+
+| Fault | Where | Caught by |
+|---|---|---|
+| `gain_load_short`: the gain stage's load resistors drawn 1.65 um long where 3.65 um was meant | `cells/gain_stage.spice` | `transimpedance` (runeye) |
+| `m1_finger_on_signal_drain`: one replica M1 finger of the interleaved row strapped to `out_sig` | `layout/rgc_core.tcl` | `lvs` (rgc_core) |
+
+Each is a patch under `tests/faults/` that signoff's `faults` check applies to a copy of the project.
+
+Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints: the Verilog-A model, the logic bench and reset test, the FSM's flow, the two faults that come with the model and the logic, and the datasheet.
 
 ## Getting started
 
-The machine needs ngspice 45 with Verilator support (`vlnggen`), Verilator, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. Two commands set everything up on a fresh machine:
+The machine needs ngspice 45 with Verilator support (`vlnggen`), Verilator, Magic, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. Two commands set everything up on a fresh machine:
 
 ```
 make eye     # the whole front end calibrating and taking PRBS7 at tt, with build/plots/eye_tt.png
 make test    # the pytest suite: measurements with known answers and the FSM in d_cosim
 ```
 
-Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. The full sign-off is `make signoff` (about 2 minutes on 8 cores) and `.ci/run` is what CI runs on a clean clone.
+Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending` and its own wall time.
+
+Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples, `make crossings` and `make range` the crossing and trim-range runs, and `make review` the design review's rounding, headroom and noise runs.
 
 Sign-off is `signoff`, a tool the project needs and does not contain. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is the state today.
 
@@ -58,8 +83,9 @@ Sign-off is `signoff`, a tool the project needs and does not contain. Only its l
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block: `rgc_core`, `gain_stage`, `dac`, `comparator`, `bias`, and the analog top `runeye` |
 | `rtl/` | `cal_fsm.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, the loop command bench, and their post scripts |
-| `runeye_meas/` | Bandwidth, eye, offset, loop and cycle measurements used by the benches |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `core`, the loop command bench and their post scripts; `blocks/` holds the comparator and DAC testbenches, and `crossings.toml` the crossing runs |
+| `layout/` | The Magic Tcl script that draws `rgc_core`, and scripts for its picture and its net capacitances |
+| `runeye_meas/` | Measurements used by the benches: bandwidth, eye, offset, loop, cycles, the block testbenches' figures, and netlist edits that find the core's devices by their terminals |
+| `signoff/` | The configurations of the front end (`runeye.toml`, kind models) and of the drawn core (`rgc_core.toml`, kind analog), the locked limits and the pending list |
 | `doc/` | Block notes, the design review table and the notes on design failures |
-| `tests/` | pytest cases, with inputs written here in `tests/cases/` |
+| `tests/` | pytest cases, with inputs written here in `tests/cases/`, and the planted faults in `tests/faults/` |

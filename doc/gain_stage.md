@@ -15,7 +15,7 @@ The stage must take its own output as input (the next stage is another `gain_sta
 
 ## Operating point
 
-From `make review` (`ac` bench, schematic):
+From `make review` (`ac` bench, the gain stage as schematic with the extracted RGC core ahead of it):
 
 | Node | tt | ss_cold | ss_hot | ff_cold | ff_hot | Needed |
 |---|---|---|---|---|---|---|

@@ -6,47 +6,95 @@ The core holds the signal RGC and its replica, drawn alike. Each side has a comm
 |---|---|---|
 | M1 | nfet_01v8_lvt 40/0.15, 4 fingers | low Vgs at ss_cold, about 185 uA |
 | MB | nfet_01v8_lvt 20/0.15, 2 fingers | booster, 140 uA at tt |
-| RB, RSB | 3 k, 750 (res_high_po) | RB/RSB = 4 holds the booster gain between 1.5 and 1.8 |
-| RD | 2.4 k (res_high_po, w=2) | load; with the gain stage's 1.55 gives about 71 dBOhm |
-| MS | nfet_01v8 40/1 | input sink, 217 uA, mirrored from the bias block's one-tenth copy |
-| RSS | 1.5 k (res_high_po, w=2) | degeneration, sets the sink's noise |
+| RB | 3 k, two 1.5 k segments in series (res_high_po 1.41/5.3) | with RSB sets the booster gain |
+| RSB | 750, two 1.5 k segments in parallel (1.41/5.3) | RB/RSB = 4 holds the booster gain between 1.5 and 1.8 |
+| RD | 2.4 k, two segments in series (1.41/3.95) | load; with the gain stage's 1.55 gives about 71 dBOhm |
+| MS | nfet_01v8 40/1, 4 fingers | input sink, 217 uA, mirrored from the bias block's one-tenth copy |
+| RSS | 1.5 k, two segments in series (1.41/2.05) | degeneration, sets the sink's noise |
+
+Every resistor is `res_high_po` at w = 1.41 um, one of the widths that the kit's layout generators draw, and is split into two equal segments so that the two sides interleave in the layout. The segment lengths keep the first cut's values (w = 1 and 2 um) within 0.2 %, by the kit model's nominal sheet and head resistance.
 
 The device currents in the table come from a scratch operating-point run of the core with the bias block and the gain stage at tt, schematic.
 
 ## Operating point
 
-From `make review` (the `ac` bench's operating point at each corner, schematic, mid-code, calibration off):
+From `make review` (the `ac` bench's operating point at each corner, extracted core with the other blocks schematic, mid-code, calibration off):
 
 | Node | tt | ss_cold | ss_hot | ff_cold | ff_hot | Plan's limit |
 |---|---|---|---|---|---|---|
-| `in_sig` (V) | 0.709 | 0.692 | 0.661 | 0.732 | 0.714 | at least 0.55 |
-| M1 gate (V) | 1.390 | 1.473 | 1.356 | 1.356 | 1.258 | |
-| RB drop (V) | 0.410 | 0.177 | 0.294 | 0.594 | 0.692 | at least 0.25 |
+| `in_sig` (V) | 0.709 | 0.692 | 0.661 | 0.732 | 0.715 | at least 0.55 |
+| M1 gate (V) | 1.390 | 1.474 | 1.358 | 1.354 | 1.259 | |
+| RB drop (V) | 0.411 | 0.176 | 0.292 | 0.596 | 0.691 | at least 0.25 |
 | `out_sig` (V) | 1.357 | 1.183 | 1.124 | 1.579 | 1.532 | at least 0.9 |
 
-The `loop` bench (Tian probe at each M1 gate) gives a booster loop gain of 1.77 at tt, 1.53 at ss_cold and 1.74 at ff_cold, with phase margins of 101 to 110 degrees over the five corners.
+In the `loop` bench of the sign-off run (Tian probe at the M1 gates of the extracted core), the booster loop gain is 1.77 at tt, 1.53 at ss_cold, 1.52 at ss_hot, 1.75 at ff_cold and 1.64 at ff_hot, and the phase margin lies between 102 and 113 degrees. The bench finds M1 by its terminals (gate on `gate_sig` or `gate_rep`, channel between the input and the output), because the extraction renames the devices and splits each M1 into four fingers, some with drain and source swapped. It prints how many fingers it cut on each side.
 
 ## Departures from the plan
 
-- The RB drop at ss_cold is 0.18 V, not the plan's 0.25 V. The low-threshold devices at ss, -40 C need about 0.78 V for M1 (with its body effect) and 0.62 V for MB. In scratch sizing runs with an ideal sink, widening M1 and MB threefold (to 120 and 60 um) raised the drop from 0.18 V only to 0.24 V, and M1's gate capacitance enters the input multiplied by the booster gain. Tying M1's body to its source in its own p-well gave 0.27 V at 60 and 60 um, at the cost of a well junction on the photodiode node. We kept the smaller devices and accept the lower booster gain at ss_cold (1.53), which the bandwidth (461 MHz at ss_cold) and the phase margin (105 degrees) absorb.
-- RD is 2.4 k, not 1.6 k, and M1 runs at 185 uA, not 250 uA. The gain stage keeps a 0.1 V load drop so that its followers stay high enough at ss_cold for the next stage, which limits its gain to about 1.55, so RD carries more of the transimpedance. The lower M1 current lowers the sink current and its noise. The bandwidth stays at 410 MHz or more over the corners.
+- The RB drop at ss_cold is 0.18 V, not the plan's 0.25 V. The low-threshold devices at ss, -40 C need about 0.78 V for M1 (with its body effect) and 0.62 V for MB. In scratch sizing runs with an ideal sink, widening M1 and MB threefold (to 120 and 60 um) raised the drop from 0.18 V only to 0.24 V, and M1's gate capacitance enters the input multiplied by the booster gain. Tying M1's body to its source in its own p-well gave 0.27 V at 60 and 60 um, at the cost of a well junction on the photodiode node. We kept the smaller devices and accept the lower booster gain at ss_cold (1.53), which the bandwidth (463 MHz at ss_cold) and the phase margin (106 degrees) absorb, both from the sign-off run on the extracted core.
+- RD is 2.4 k, not 1.6 k, and M1 runs at 185 uA, not 250 uA. The gain stage keeps a 0.1 V load drop so that its followers stay high enough at ss_cold for the next stage, which limits its gain to about 1.55, so RD carries more of the transimpedance. The lower M1 current lowers the sink current and its noise. The bandwidth stays at 413 MHz or more over the corners (sign-off run, extracted core).
 
 ## Noise
 
-From `make review` (`noise` bench, schematic), input-referred, nA rms to 250 MHz, both sides counted:
+From `make review` (`noise` bench, extracted core with the other blocks schematic), input-referred, nA rms to 250 MHz, both sides counted:
 
 | Source | tt | ff_hot |
 |---|---|---|
-| RD | 56.0 | 67.7 |
-| Input sinks MS with RSS | 70.5 | 84.5 |
-| Booster MB, RB, RSB | 41.1 | 42.3 |
-| M1 | 11.7 | 15.6 |
-| Gain stage | 36.9 | 63.0 |
+| RD | 55.9 | 67.7 |
+| Input sinks MS with RSS | 70.5 | 84.6 |
+| Booster MB, RB, RSB | 42.5 | 43.6 |
+| M1 | 12.1 | 16.2 |
+| Gain stage | 36.8 | 62.9 |
 | DAC at mid-code | 35.0 | 39.5 |
-| Total | 111.9 | 138.9 |
+| Total | 112.4 | 139.5 |
 
-The sinks are the largest share and exceed the plan's 65 nA. A larger RSS would lower it, but MS must stay saturated with the input at 0.66 V (ss_hot), which leaves room for about 0.33 V across RSS.
+The post script groups the core's devices by their terminals, as the loop bench finds M1, so that the extracted devices land in the right rows. The sinks are the largest share and exceed the plan's 65 nA. A larger RSS would lower it, but MS must stay saturated with the input at 0.66 V (ss_hot), which leaves room for about 0.33 V across RSS.
 
-## Not done
+## Layout
 
-No layout is drawn, so every figure is schematic with estimated wire loads (20 fF on each input, 15 fF on each output, 5 fF on each M1 gate). Mismatch enters only through the `cal` bench's 20 samples.
+`layout/rgc_core.tcl` draws the core in Magic from the kit's device generators, and `make layout` writes `build/layout/rgc_core.gds`. `make layout-png` renders it to `build/layout/rgc_core.png`, from which the picture below was copied. The GDS is not kept in the repository.
+
+Both sides are one common-centroid array. Every transistor is split into generated fingers of w = 10 um, each with its own diffusion, and every resistor into its two segments. RD and RSS come from the kit's 2.85 um generator (`sky130_fd_pr__res_high_po_2p85`), RB and RSB from the 1.41 um one. The schematic's junction areas are those of the separate fingers. Each row is centred, and the units right of the centre are mirrored. The rows are listed from the bottom, with S for a signal unit and R for a replica unit:
+
+| Row | Units, left to right |
+|---|---|
+| MS | dummy, S S R R R R S S, dummy |
+| M1 and MB | dummy, M1 S S R R, MB S R R S, M1 R R S S, dummy |
+| RD | dummy, S R R S, dummy |
+| RB and RSB | dummy, RB S R, RSB S R R S, RB R S, dummy |
+| RSS | dummy, S R R S, dummy |
+
+- The wide segments no longer fit ten to a row, so RD and RSS have a row each. RD sits next to M1 to keep `out_sig` and `out_rep` short, and RSS is placed at the top, where only the sink spines have to reach it.
+- The dummies have their gate, source and drain (or both ends) on vss, so LVS drops them.
+- A p-tap ring on vss surrounds every row, and neighbouring rows share its bars. The ring's inner edge lies 10.3 um from the centre, which leaves 0.55 um from the outer dummies' poly in the 2.85 um rows to the tap (poly.9 asks for 0.48 um).
+- Each net has one metal 2 track along its row. Signal nets reach vertical metal 3 spines on the left and replica nets the mirrored spines on the right. Every signal track has the length of its replica twin, and so has every signal spine.
+- vdd comes in on a centre spine, and `vbs` on a metal 1 bar over the sink gates.
+- The 0.5 pF MIM dummy sits below the replica side. Its top plate reaches the `in_rep` spine through a via3 and metal 4, and its bottom plate goes to the lowest tap bar. The `in_sig` spine runs down as far, so the two inputs carry the same wire.
+- Every port is labelled on metal in the top cell, and so are the inner nets `gate_*`, `boost_*`, `sink_*` and the segment mid-points (`rd_mid_*`, `rss_mid_*`, `rb_mid_*`).
+
+![rgc_core layout](img/rgc_core_layout.png)
+
+The `core` bench (`benches/core.sp`) holds the extracted core with the photodiode model, the bias block, the DAC at mid-code with `cal` low, and the gain stage loaded by a second gain stage on its own bias and supply. These neighbours are schematics, with the analog top's estimated wire loads between the blocks. The comparator is not in this bench. From `signoff run signoff/rgc_core.toml -j 3` (extracted core, RD and RSS at w = 2.85 um):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| `core.bw_mhz` (MHz) | 551.8 | 486.5 | 454.9 | 626.5 | 581.6 | at least 250 |
+
+The same run gives an area of 2518.9 um2 (`rgc_core.area_um2`) and 205.4 fF of extracted wiring capacitance (`rgc_core.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 23 devices and 7 ports.
+
+`make layout-caps` sums the capacitors of signoff's extraction (`signoff extract signoff/rgc_core.toml rgc_core`, the same netlist as the run above) on each node of a twin pair, to vss and to every other net:
+
+| Net | Signal (fF) | Replica (fF) |
+|---|---|---|
+| `in_*` | 37.8 | 61.4 |
+| `out_*` | 21.6 | 22.1 |
+| `gate_*` | 19.9 | 20.6 |
+| `boost_*` | 20.3 | 16.5 |
+| `sink_*` | 23.1 | 20.9 |
+
+The 23.6 fF by which `in_rep` exceeds `in_sig` comes from the MIM dummy's own structure, which the extraction counts as wiring on top of the 0.5 pF device. It unbalances the two inputs by less than 5 % of the photodiode's capacitance, and we leave it as drawn. The other pairs agree within 4 fF.
+
+## Open points
+
+- Only the core is drawn. The gain stage, DAC, comparator and bias block are simulated as schematics with estimated wire loads.
+- Mismatch enters through the `cal` bench's 20 samples at tt and ss_cold, each on the extracted core, where every finger and segment draws its own mismatch.
