@@ -84,7 +84,7 @@ CROSSINGS := benches/crossings.toml
 
 blocks: setup
 	mkdir -p build/blocks
-	signoff sim $(BLOCKS) comparator dac -j 3 --out build/blocks/nominal > build/blocks/nominal.log 2>&1 \
+	signoff sim $(BLOCKS) comparator dac core_op -j 3 --out build/blocks/nominal > build/blocks/nominal.log 2>&1 \
 	  || { cat build/blocks/nominal.log; exit 1; }
 	signoff sim $(BLOCKS) comparator --corner tt,ss_cold --samples 40 -j 3 --out build/blocks/comparator \
 	  > build/blocks/comparator.log 2>&1 || { cat build/blocks/comparator.log; exit 1; }

@@ -2,8 +2,8 @@
 
 * SIGNAL SIDE
 XM1S out_sig gate_sig in_sig vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3    ; low-threshold and wide, RB + RSB + VgsB + Vgs1 must fit in 1.65 V at ss_cold
-XMBS gate_sig in_sig boost_sig vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2    ; booster, about 150 uA at tt
-XRBS1 vdd rb_mid_sig vss sky130_fd_pr__res_high_po w=1.41 l=5.3                                     ; RB, 3 k in two 1.5 k segments
+XMBS gate_sig in_sig boost_sig vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2    ; booster, about 140 uA at tt
+XRBS1 vdd rb_mid_sig vss sky130_fd_pr__res_high_po w=1.41 l=5.3                                     ; RB, 3 k in two 1.5 k segments, with RSB sets the booster gain
 XRBS2 rb_mid_sig gate_sig vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 XRSBS1 boost_sig vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3                                     ; RSB, 750 as two 1.5 k in parallel, RB/RSB = 4
 XRSBS2 boost_sig vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3

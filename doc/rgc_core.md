@@ -4,17 +4,17 @@ The core holds the signal RGC and its replica, drawn alike. Each side has a comm
 
 | Device | Size | Reason |
 |---|---|---|
-| M1 | nfet_01v8_lvt 40/0.15, 4 fingers | low Vgs at ss_cold, about 185 uA |
-| MB | nfet_01v8_lvt 20/0.15, 2 fingers | booster, 140 uA at tt |
+| M1 | nfet_01v8_lvt 40/0.15, 4 fingers | low Vgs at ss_cold, about 187 uA at tt |
+| MB | nfet_01v8_lvt 20/0.15, 2 fingers | booster, 137 uA at tt |
 | RB | 3 k, two 1.5 k segments in series (res_high_po 1.41/5.3) | with RSB sets the booster gain |
 | RSB | 750, two 1.5 k segments in parallel (1.41/5.3) | RB/RSB = 4 holds the booster gain between 1.5 and 1.8 |
-| RD | 2.4 k, two segments in series (1.41/3.95) | load; with the gain stage's 1.55 gives about 71 dBOhm |
-| MS | nfet_01v8 40/1, 4 fingers | input sink, 217 uA, mirrored from the bias block's one-tenth copy |
-| RSS | 1.5 k, two segments in series (1.41/2.05) | degeneration, sets the sink's noise |
+| RD | 2.4 k, two segments in series (2.85/9.16) | load; with the gain stage's 1.55 gives about 71 dBOhm |
+| MS | nfet_01v8 40/1, 4 fingers | input sink, 218 uA at tt, mirrored from the bias block's one-tenth copy |
+| RSS | 1.5 k, two segments in series (2.85/5.32) | degeneration, sets the sink's noise |
 
-Every resistor is `res_high_po` at w = 1.41 um, one of the widths that the kit's layout generators draw, and is split into two equal segments so that the two sides interleave in the layout. The segment lengths keep the first cut's values (w = 1 and 2 um) within 0.2 %, by the kit model's nominal sheet and head resistance.
+Every resistor is `res_high_po` at one of the widths that the kit's layout generators draw, and is split into two equal segments so that the two sides interleave in the layout. RD and RSS are 2.85 um wide, because the mismatch of the poly heads of narrower segments set most of the untrimmed offset (design failure note on the resistor heads). RB and RSB, whose mismatch leaves the M1 current alone, are 1.41 um wide. The segment lengths keep the first cut's values within 0.2 %, by the kit model's nominal sheet and head resistance.
 
-The device currents in the table come from a scratch operating-point run of the core with the bias block and the gain stage at tt, schematic.
+The device currents come from the `core_op` bench of `make blocks` (schematic, mid-code, nominal devices), which prints them at every corner. M1 carries 178 to 194 uA and MS 208 to 226 uA over the corners, while MB falls from 254 uA at ff_hot to 54 uA at ss_cold, where the RB drop is smallest.
 
 ## Operating point
 
