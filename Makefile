@@ -107,3 +107,64 @@ range: setup layout
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,ff_hot --samples 0 --at input_ua=-50,-25,25,50 -j 3 \
 	  --out build/range/sim > build/range/run.log 2>&1 || { cat build/range/run.log; exit 1; }
 	cat build/range/run.log
+
+# VERILOG-A MODEL
+.PHONY: model model-prbs fault-model
+MODEL_DIR := build/model
+MODEL_OSDI := $(MODEL_DIR)/runeye_fe.osdi
+
+# The old library is removed first and the new one checked afterwards, so a failed compile fails the target.
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/runeye_fe.va
+	rm -f $@
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@
+	test -f $@
+
+# LONG RECORDS: PRBS7 through the model fitted at each extreme corner, outside CI
+model-prbs: setup layout model
+	for corner in ss_cold ff_hot; do \
+	  rm -rf $(MODEL_DIR)/fit_$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_DIR)/fit_$$corner \
+	    > $(MODEL_DIR)/fit_$$corner.log 2>&1 || { cat $(MODEL_DIR)/fit_$$corner.log; exit 1; }; \
+	  $(PYTHON) benches/model_prbs.py $$corner $(MODEL_DIR)/fit_$$corner/spec/model/$$corner/model_parameters.txt \
+	    $(MODEL_DIR)/prbs_$$corner.txt || exit 1; \
+	done
+
+# PLANTED CORE FAULT IN THE MODEL: the model bench at tt on a copy of the project with the
+# rd_drawn_at_sink_length patch, beside the same bench on the project itself
+FAULT_DIR := $(MODEL_DIR)/fault
+
+fault-model: setup layout model
+	rm -rf $(FAULT_DIR)
+	mkdir -p $(FAULT_DIR)/copy
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(FAULT_DIR)/copy
+	patch -d $(FAULT_DIR)/copy -p1 -s < tests/faults/rd_drawn_at_sink_length.patch
+	$(MAKE) -C $(FAULT_DIR)/copy layout model > $(FAULT_DIR)/build.log 2>&1 || { cat $(FAULT_DIR)/build.log; exit 1; }
+	cd $(FAULT_DIR)/copy && signoff sim signoff/runeye.toml model --corner tt > ../faulty.log 2>&1 || { cat ../faulty.log; exit 1; }
+	signoff sim $(CONFIG) model --corner tt --out $(FAULT_DIR)/clean > $(FAULT_DIR)/clean.log 2>&1 || { cat $(FAULT_DIR)/clean.log; exit 1; }
+	grep -h '^model tt' $(FAULT_DIR)/clean.log $(FAULT_DIR)/faulty.log
+
+# LOGIC AND FLOW: the FSM bench and reset test in Icarus, and the FSM through the stock OpenROAD flow
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) benches/logic.py --out build/logic
+
+flow:
+	$(PYTHON) benches/flow.py --out build/flow
+
+# DATASHEET
+# The DC transfer and noise density runs at the five corners, then the plots, which also
+# read the sign-off run that `make signoff` leaves in build/signoff/runeye.
+.PHONY: datasheet
+DATASHEET := benches/datasheet.toml
+
+datasheet: setup layout
+	mkdir -p build/datasheet
+	signoff sim $(DATASHEET) transfer density --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet/sim \
+	  > build/datasheet/run.log 2>&1 || { cat build/datasheet/run.log; exit 1; }
+	cat build/datasheet/run.log
+	$(PYTHON) doc/plot_datasheet.py build/signoff/runeye --datasheet build/datasheet/sim --out doc/img
+	$(PYTHON) doc/device_area.py

@@ -12,7 +12,13 @@ IPD 0 pd dc 0 ac 1
 op
 source benches/include/print_op.ctl
 * one summary point a decade gives every source's integrated share in noise2
-noise v(outp, outn) ipd dec 20 1e4 250e6 1
+* The sweep starts at 2.5 kHz so that a whole number of decades ends exactly on 250 MHz,
+* since ngspice stops a decade sweep at its last grid point below the stop frequency.
+noise v(outp, outn) ipd dec 20 2.5e3 250e6 1
+setplot noise1
+let last = length(frequency) - 1
+let stop_mhz = frequency[last] / 1e6
+echo "noise_stop_mhz = $&stop_mhz"
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 echo "in_rms_na = $&in_rms_na"

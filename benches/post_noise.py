@@ -36,6 +36,14 @@ if not netlist.is_file():
     raise MeasurementError(f"{netlist}: missing")
 core = core_groups(netlist.read_text())
 
+# A decade sweep that stops short of 250 MHz integrates too little.
+log = (run / "run.log").read_text() if (run / "run.log").is_file() else ""
+stop = re.search(r"^noise_stop_mhz = (\S+)$", log, re.M)
+if not stop:
+    raise MeasurementError("run.log: no noise_stop_mhz")
+if not float(stop.group(1)) >= 249.99:
+    raise MeasurementError(f"the noise sweep stopped at {stop.group(1)} MHz, short of 250 MHz")
+
 total = None
 shares = {name: 0.0 for name, _ in GROUPS}
 other = 0.0

@@ -82,9 +82,9 @@ alter vcode4 dc = 0
 alter vcode5 dc = $&supply
 echo "# output rms_a" > noise.txt
 * the integrated plot is the current one after each noise analysis
-noise v(noise_sig) ipd dec 20 1e4 250e6
+noise v(noise_sig) ipd dec 20 2.5e3 250e6
 echo "iout_sig $&onoise_total" >> noise.txt
-noise v(noise_sig, noise_rep) ipd dec 20 1e4 250e6
+noise v(noise_sig, noise_rep) ipd dec 20 2.5e3 250e6
 echo "differential $&onoise_total" >> noise.txt
 .endc
 .end

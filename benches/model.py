@@ -1,0 +1,245 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from runeye_meas import MeasurementError, bandwidth, gain_at, read_wrdata
+from runeye_meas.fit import (
+    error_pct,
+    fit_code_sweep,
+    fit_noise,
+    fit_pole_pair,
+    integrated_noise,
+    photodiode_divider,
+    pole_frequencies,
+)
+from runeye_meas.waveform import print_figure
+
+OSDI = ROOT / "build" / "model" / "runeye_fe.osdi"
+CPD = 0.5e-12
+RPD = 20.0
+CODES = [0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
+NOISE_STOP = 250e6
+FIT_SPAN = 1.5   # pole fit up to this multiple of the transistors' bandwidth
+
+SWEEP_LINE = re.compile(r"^sweep (\d+) ([01]) (\S+)$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+# MODEL STIMULUS
+# The photodiode and the next stage are those of benches/include/frontend.sp.
+MODEL_FRONTEND = f"""N1 in_sig outp outn d0 d1 d2 d3 d4 d5 cmp_en 0 fe
+CPD pd 0 {CPD}
+RPD pd in_sig {RPD}
+VLOAD vload 0 {{vdd}}
+ILOADREF vload load_ibias 20u
+XLOADBIAS load_ibias load_vbn load_vbs load_vbp vload 0 bias
+XLOAD outp outn load_outp load_outn load_vbn vload 0 gain_stage
+"""
+
+
+def code_sources(vdd):
+    lines = [f"VD{bit} d{bit} 0 {vdd if bit == 5 else 0}" for bit in range(6)]
+    return "\n".join(lines + ["VCLK cmp_clk 0 0", "VEN cmp_en 0 0"])
+
+
+def sweep_commands(vdd):
+    commands = []
+    for cal in (0, 1):
+        commands.append(f"alter VEN dc = {vdd * cal}")
+        for code in CODES:
+            commands += [f"alter VD{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+            commands += ["op", "let offset = v(outp) - v(outn)", f'echo "sweep {code} {cal} $&offset"']
+    return "\n".join(commands)
+
+
+def transistor_deck(header, netlist, vdd):
+    return f"""Runeye front end for the model fit
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/runeye.spice
+.include {ROOT}/benches/include/frontend.sp
+{code_sources(vdd)}
+VDD vdd 0 {{vdd}}
+IREF vdd ibias 20u
+IPD 0 pd dc 0 ac 1
+
+.control
+op
+let in_sig_v = v(in_sig)
+let out_cm_v = 0.5 * (v(outp) + v(outn))
+echo "in_sig_v = $&in_sig_v"
+echo "out_cm_v = $&out_cm_v"
+
+ac dec 40 1e5 1e10
+let zt = v(outp) - v(outn)
+let iin = (v(pd) - v(in_sig)) / {RPD}
+let zt_re = real(zt)
+let zt_im = imag(zt)
+let iin_re = real(iin)
+let iin_im = imag(iin)
+let vin_re = real(v(in_sig))
+let vin_im = imag(v(in_sig))
+wrdata ac_transistors.dat zt_re zt_im iin_re iin_im vin_re vin_im
+
+noise v(outp, outn) ipd dec 20 1e4 1e9
+setplot previous
+wrdata noise_transistors.dat inoise_spectrum
+
+{sweep_commands(vdd)}
+.endc
+.end
+"""
+
+
+def model_deck(header, netlist, vdd, parameters):
+    card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return f"""Runeye Verilog-A model on the front end's stimulus
+.include {header}
+.include {netlist}
+.model fe runeye_fe {card}
+{MODEL_FRONTEND}
+{code_sources(vdd)}
+IPD 0 pd dc 0 ac 1
+
+.control
+pre_osdi {OSDI}
+op
+ac dec 40 1e5 1e10
+let zt = mag(v(outp) - v(outn))
+wrdata ac_model.dat zt
+
+noise v(outp, outn) ipd dec 20 1e4 1e9
+setplot previous
+wrdata noise_model.dat inoise_spectrum
+
+{sweep_commands(vdd)}
+.endc
+.end
+"""
+
+
+def run(directory, name, text):
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True, timeout=600
+        )
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice timed out on {deck}") from None
+    output = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*Error|error:|no such vector|failed", output, re.M | re.I):
+        raise MeasurementError(f"ngspice failed on {deck} (see {name}.log)")
+
+    figures = {}
+    sweep = []
+    for line in result.stdout.splitlines():
+        text = line.strip()
+        match = SWEEP_LINE.match(text)
+        if match:
+            sweep.append((int(match.group(1)), int(match.group(2)), float(match.group(3))))
+            continue
+        match = FIGURE_LINE.match(text)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if len(sweep) != 2 * len(CODES):
+        raise MeasurementError(f"{name}: {len(sweep)} code sweep points where {2 * len(CODES)} were expected")
+    return figures, np.array(sweep)
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not OSDI.is_file():
+        raise MeasurementError(f"{OSDI}: missing, build it with `make model`")
+    (directory / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+
+    # TRANSISTORS
+    figures, sweep = run(directory, "transistors", transistor_deck(header, netlist, vdd))
+    for name in ("in_sig_v", "out_cm_v"):
+        if name not in figures:
+            raise MeasurementError(f"transistors: no {name} printed")
+    ac = read_wrdata(directory / "ac_transistors.dat", ["zt_re", "zt_im", "iin_re", "iin_im", "vin_re", "vin_im"])
+    freq = ac["x"]
+    response = ac["zt_re"] + 1j * ac["zt_im"]
+    input_impedance = (ac["vin_re"] + 1j * ac["vin_im"]) / (ac["iin_re"] + 1j * ac["iin_im"])
+    noise = read_wrdata(directory / "noise_transistors.dat", ["density"])
+
+    # FIT
+    # The pole pair is fitted to the whole response less the photodiode's own divider,
+    # so the model run with the same photodiode gives the transistors' response back.
+    bw_transistors = bandwidth(freq, np.abs(response), reference=1e6)
+    rin = float(np.interp(6.0, np.log10(freq), input_impedance.real))
+    core = response / photodiode_divider(freq, rin, CPD, RPD)
+    poles = fit_pole_pair(freq, core, 1e6, FIT_SPAN * bw_transistors)
+    noise_fit = fit_noise(noise["x"], noise["density"], CPD)
+    trim = fit_code_sweep(sweep[:, 0], sweep[:, 1], sweep[:, 2])
+    parameters = {
+        "rin": rin,
+        "vin": figures["in_sig_v"],
+        "tz": poles["gain"],
+        "pole_freq": poles["pole_freq"],
+        "pole_q": poles["pole_q"],
+        "out_cm": figures["out_cm_v"],
+        "swing_limit": trim["swing_limit"],
+        "offset_mid": trim["offset_mid"],
+        "step": trim["step"],
+        "half_step": trim["half_step"],
+        "logic_threshold": vdd / 2,
+        "noise_white": noise_fit["white"],
+        "flicker_corner": noise_fit["flicker_corner"],
+        "noise_voltage": noise_fit["voltage"],
+    }
+    (directory / "model_parameters.txt").write_text(
+        "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items())
+    )
+
+    # MODEL
+    _, model_sweep = run(directory, "model", model_deck(header, netlist, vdd, parameters))
+    model_noise = read_wrdata(directory / "noise_model.dat", ["density"])
+    model_ac = read_wrdata(directory / "ac_model.dat", ["zt"])
+    bw_model = bandwidth(model_ac["x"], model_ac["zt"], reference=1e6)
+    if not np.array_equal(model_sweep[:, :2], sweep[:, :2]):
+        raise MeasurementError("model and transistors were swept over different codes")
+
+    # FIGURES
+    pole1, pole2 = pole_frequencies(poles["pole_freq"], poles["pole_q"])
+    print_figure("bw_error_pct", error_pct(bw_model, bw_transistors))
+    print_figure("bw_transistors_mhz", bw_transistors, 1e-6)
+    print_figure("bw_model_mhz", bw_model, 1e-6)
+    print_figure("tz_dbohm", gain_at(freq, response, 1e6))
+    print_figure("tz_model_dbohm", gain_at(model_ac["x"], model_ac["zt"], 1e6))
+    print_figure("pole1_mhz", pole1, 1e-6)
+    print_figure("pole2_mhz", pole2, 1e-6)
+    print_figure("pole_q", poles["pole_q"])
+    print_figure("pole_fit_rms", poles["rms_error"])
+    print_figure("rin_ohm", rin)
+    print_figure("noise_white_pa", noise_fit["white"], 1e12)
+    print_figure("flicker_corner_khz", noise_fit["flicker_corner"], 1e-3)
+    print_figure("noise_voltage_nv", noise_fit["voltage"], 1e9)
+    print_figure("in_rms_transistors_na", integrated_noise(noise["x"], noise["density"], NOISE_STOP), 1e9)
+    print_figure("in_rms_na", integrated_noise(model_noise["x"], model_noise["density"], NOISE_STOP), 1e9)
+    print_figure("offset_mid_mv", trim["offset_mid"], 1e3)
+    print_figure("step_mv", trim["step"], 1e3)
+    print_figure("half_step_mv", trim["half_step"], 1e3)
+    print_figure("trim_fit_residual_mv", trim["worst_residual"], 1e3)
+    print_figure("trim_model_error_mv", np.max(np.abs(model_sweep[:, 2] - sweep[:, 2])), 1e3)
+    print_figure("swing_limit_mv", trim["swing_limit"], 1e3)
+    print_figure("out_cm_v", figures["out_cm_v"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

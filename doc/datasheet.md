@@ -1,0 +1,178 @@
+# Runeye datasheet
+
+Runeye is the optical receiver front end of a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with source-follower outputs drives the next stage. At every power-up a 6-bit trim DAC, a StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark. The FSM then holds the code and powers the comparator down, so the link is ready shortly after reset release and no offset loop runs in operation.
+
+```
+ Ipd ─┬─ 0.5p                       rgc_core                    gain_stage
+      └─ 20 Ω ── in_sig ──► RGC  M1 MB RB RSB RD MS ── out_sig ──┐
+                                                                 ├──► pair, RL, tail ──► followers ──► outp/outn ──► next stage
+         MIM 0.5p ── in_rep ► replica RGC ──────────── out_rep ──┘                                 │
+                  ▲       ▲                                                                        └──► comparator ──► cmp_out
+                  └─ dac ─┘  6 bit, 1 uA units, half-step unit while cmp_en                             (preamp, StrongARM, SR latch)
+                      ▲                                                                                     │
+                      d[5:0], cmp_en ◄────── cal_fsm (SystemVerilog, d_cosim with Verilator) ◄──────────────┘
+ ibias 20 uA ──► bias ──► vbn, vbs, vbp            clk 20 MHz, rst_n ──► cmp_clk, cmp_en, done
+```
+
+## Where the figures come from
+
+Every figure below names its run by one of the keys in this table.
+
+| Key | Command | Output |
+|---|---|---|
+| S | `signoff run signoff/runeye.toml` | `build/signoff/runeye` |
+| C | `signoff run signoff/rgc_core.toml` | `build/signoff/rgc_core` |
+| D | `signoff sim benches/datasheet.toml transfer density --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet/sim` | `build/datasheet/sim` |
+| A | `python3 doc/device_area.py` | printed |
+
+The source of a figure is one of the following:
+
+- extracted: the RGC core simulated as extracted from its layout (capacitance only), and the gain stage, DAC, comparator and bias block as schematics with estimated wire loads. signoff reports such a row as "met on the schematic", because part of the circuit is schematic.
+- layout: the drawn core alone (area, DRC and LVS).
+- schematic: device sizes read from the schematics in `cells/`.
+- model: the Verilog-A model of the signal path.
+
+The benches drive `in_sig` through the photodiode model (current source, 0.5 pF, 20 ohm) and load each output with one more `gain_stage`, which has its own supply so that the supply current counts the front end alone. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low).
+
+`make datasheet` runs D and redraws every plot in this note from S and D. It needs the output of `make signoff`.
+
+## Pins
+
+The analog top `runeye` has these pins.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `in_sig` | in | 0.66 to 0.73 V DC over the corners (`in_sig_v`, S, extracted) | Photodiode input, photocurrent flows into the pin |
+| `outp`, `outn` | out | common mode 0.88 to 1.34 V (`out_cm_v`, S, extracted), differential output limits at 175 to 252 mV (D, extracted) | Differential output to the next gain stage |
+| `ibias` | in | 20 uA into the pin | Bias reference for every block |
+| `d0` to `d5` | in | CMOS, 0 or vdd | Trim DAC code from the FSM, `d5` most significant |
+| `cmp_clk` | in | CMOS | Comparator clock, the StrongARM fires on the rising edge |
+| `cmp_en` | in | CMOS, high during calibration | Comparator enable, and the DAC's half-step unit |
+| `cmp_out` | out | CMOS | Comparator decision, high when `outp` is above `outn` |
+| `vdd` | supply | 1.65 to 1.95 V | Analog supply |
+| `vss` | ground | 0 V | Ground |
+
+The calibration FSM `cal_fsm` connects to `d0` to `d5`, `cmp_clk`, `cmp_en` and `cmp_out`, which are therefore internal to the front end. Its own ports that reach the system are listed below (cal_fsm note, section Ports).
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `clk` | in | CMOS, 20 MHz | Calibration clock |
+| `rst_n` | in | CMOS, active low, asynchronous | Starts a calibration on release |
+| `done` | out | CMOS | Calibration finished, output ready |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply `vdd` | 1.65 to 1.95 V |
+| Temperature | -40 to 125 C |
+| Bias current into `ibias` | 20 uA |
+| Calibration clock | 20 MHz |
+| Photodiode | 0.5 pF with 20 ohm in series |
+| Photodiode dark during calibration | from reset release until `done` |
+
+## Specification
+
+Each row of the specification, with its limit and its value at each corner. The mismatch rows give the worst of 20 fixed-seed samples at tt and ss_cold, and are not run at the other corners (n/a). A value marked (pending) belongs to a part of the project that is not finished, and no figure for it exists yet.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| `transimpedance` | Differential transimpedance at 1 MHz (dBOhm) | at least 66 | 71.40 | 74.23 | 72.67 | 69.65 | 68.14 | extracted | S |
+| `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 508 | 463 | 413 | 580 | 506 | extracted | S |
+| `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 508 | 463 | 413 | 580 | 506 | extracted | S |
+| `noise` | Input noise current from .noise (nA rms) | at most 200 | 112.4 | 96.4 | 129.4 | 103.9 | 139.5 | extracted | S |
+| `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 102.0 | 106.4 | 108.5 | 107.8 | 110.4 | extracted | S |
+| `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | n/a | n/a | n/a | n/a | extracted | S |
+| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | 98.95 | 99.14 | 99.23 | 99.38 | extracted | S |
+| `calibration_cycles` | Clock cycles from reset release to `done` | at most 64 | 25 | 25 | 25 | 25 | 25 | extracted | S |
+| `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.035 | 0.031 | 0.027 | 0.021 | extracted | S |
+| `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 4.93 | 6.22 | n/a | n/a | n/a | extracted | S |
+| `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 4.93 | 6.22 (missed) | n/a | n/a | n/a | extracted | S |
+| `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 19.57 | 25.66 | n/a | n/a | n/a | extracted | S |
+| `supply_current` | Supply current after calibration (mA) | at most 8 | 1.570 | n/a | n/a | n/a | n/a | extracted | S |
+| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | (pending) | (pending) | (pending) | (pending) | (pending) | model | (pending) |
+| long PRBS eye | PRBS eye of the long record (%) | (pending) | n/a | (pending) | n/a | n/a | (pending) | model | (pending) |
+| long PRBS BER | Bit error ratio of the long record | (pending) | n/a | (pending) | n/a | n/a | (pending) | model | (pending) |
+| `logic_bench` | Self-checking FSM bench failures | at most 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
+| `logic_reset` | Outputs unknown after reset, Icarus | at most 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
+| `flow_setup_slack` | Worst setup slack of the routed FSM (ns) | at least 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
+| `flow_hold_slack` | Worst hold slack of the routed FSM (ns) | at least 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
+| `flow_route_violations` | Detailed-route DRC violations of the FSM | at most 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
+
+Every row with a value is met except the stretch offset row at ss_cold (6.22 mV against 5 mV), which gates nothing. The DAC note sets out what the residual is made of. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
+
+Run S was made before the noise bench's sweep was corrected (design failure note "Noise integrated to 224 MHz, not 250 MHz"), so its `noise` row was integrated from 10 kHz to 223.9 MHz only. Run D repeats the corrected sweep (2.5 kHz to exactly 250 MHz) and gives 121.3 nA at tt and 149.7 nA at ff_hot (`in_band_na`, extracted), 7 to 8 % above the row. Both stay below the 200 nA limit.
+
+## Supply current
+
+The `cal` bench measures the current from `vdd` in a 300 ns window after `done`, with the comparator powered down. The specification limits it at tt, and the other corners are reported from the same run (`idd_ma`, S, extracted).
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Supply current (mA) | 1.570 | 1.386 | 1.452 | 1.784 | 1.826 |
+
+## Sensitivity
+
+We estimate the input sensitivity from the input-referred noise. With Gaussian noise of rms value `in` at the decision point, a bit error ratio of 1e-12 needs Q = 7.03, and the optical modulation amplitude, expressed as photocurrent, must be at least 2 Q `in`. The noise is the small-signal `.noise` of the front end at mid-code, referred to the photodiode current, so the figure leaves out intersymbol interference, the offset residual and the noise of any later stage. It is an estimate, and not a simulated bit error ratio. Dividing by the photodiode's responsivity turns it into optical power.
+
+| Corner | Noise row, S (nA rms) | Sensitivity (uA pp) | Noise to 250 MHz, D (nA rms) | Sensitivity (uA pp) |
+|---|---|---|---|---|
+| tt | 112.4 | 1.58 | 121.3 | 1.71 |
+| ss_cold | 96.4 | 1.36 | 104.7 | 1.47 |
+| ss_hot | 129.4 | 1.82 | 141.7 | 1.99 |
+| ff_cold | 103.9 | 1.46 | 111.1 | 1.56 |
+| ff_hot | 139.5 | 1.96 | 149.7 | 2.11 |
+
+The first pair of columns uses the `noise` row of run S, integrated to 223.9 MHz, and the second ngspice's integral over the corrected band in run D. Both are extracted. The worst corner is ff_hot, where the sensitivity is 2.11 uA pp over the whole band, against 1.71 uA pp at tt. The density plot below is from run D, and its integral from 2.5 kHz to 250 MHz agrees with ngspice's within 0.6 % at every corner.
+
+![Input-referred noise current density over the five corners](img/datasheet_noise.png)
+
+## Compression
+
+The `transfer` bench of run D sweeps a DC photocurrent from -300 to +300 uA with the DAC at mid-code and calibration off, and reads `outp - outn`. The 1 dB compression point is the input where the output change falls 1 dB below the straight line with the slope at zero input. Positive input is photocurrent. Negative input is reported because the trim DAC can drive that direction, and it is within 5 % of the positive figure at every corner.
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| DC transimpedance (kohm) | 3.713 | 5.143 | 4.301 | 3.039 | 2.552 |
+| Input at 1 dB compression (uA) | 40.8 | 33.2 | 41.4 | 42.4 | 52.2 |
+| Output change there (mV) | 135.0 | 152.0 | 158.6 | 114.9 | 118.8 |
+| Input at 1 dB compression, negative (uA) | 39.9 | 32.2 | 39.6 | 41.7 | 51.3 |
+
+All figures are from run D (extracted). The lowest compression input is 33.2 uA at ss_cold, where the transimpedance is highest. The output limits at 175 mV (ff_cold) to 252 mV (ss_hot) either way, so the 100 uA pp of the eye bench drives the front end well into limiting. The eye row is met regardless, with the settled swing at 174 to 246 mV. Above 1 dB compression the front end works as a limiting stage, and a linear reading of its output (for a received signal strength, for example) must stay below about 33 uA of photocurrent.
+
+The input node itself holds up to far larger currents. `in_sig` moves by at most 41 mV from its dark level up to 150 uA (run D), and rises by more than 0.1 V only above 179 uA (ss_cold) to 194 uA (ff_hot). There the photocurrent reaches M1's dark current and M1 turns off. The part of the plot beyond that is outside the photodiode's operating range.
+
+![DC transfer at the five corners, with the 1 dB points](img/datasheet_transfer.png)
+
+## Area
+
+The RGC core is drawn, and its area is 2518.9 um2 (30.1 x 83.6 um, `rgc_core.area_um2`, C, layout). The other blocks are not drawn yet. For them we give the device area, the sum of W x L of every transistor, `res_high_po` resistor body and MIM capacitor in their schematics (A, schematic). It leaves out wiring, spacing, wells, guard rings and resistor heads, so it is a lower bound. The drawn core is 4.5 times its own device area of 563.1 um2.
+
+| Block | Transistors (count, um2) | Resistors (count, um2) | MIM capacitors (count, um2) | Area (um2) | Source |
+|---|---|---|---|---|---|
+| `rgc_core` | 6, 98.0 | 16, 224.9 | 1, 240.2 | 2518.9 (layout) | C |
+| `gain_stage` | 7, 346.0 | 2, 29.2 | 0 | 375.2 | A |
+| `dac` | 107, 266.3 | 0 | 0 | 266.3 | A |
+| `comparator` | 39, 114.6 | 2, 90.0 | 0 | 204.6 | A |
+| `bias` | 33, 160.2 | 11, 189.4 | 3, 300.0 | 649.6 | A |
+| Front end, at least | | | | 4014.6 | C and A |
+
+The calibration FSM is not included, because it has not been through the flow yet.
+
+## Plots
+
+The transimpedance over the five corners (S, extracted). The dotted lines mark the 66 dBOhm and 250 MHz limits.
+
+![Transimpedance over the five corners](img/datasheet_transimpedance.png)
+
+The eye at tt and at ss_cold, the corner with the lowest eye opening (S, extracted). The PRBS7 pattern starts at 1.6 us, after `done`, and each trace spans one unit interval (3.33 ns) either side of the sampling instant. The dashed line is the eye's mid level.
+
+![Eye at tt](img/datasheet_eye_tt.png) ![Eye at the worst corner](img/datasheet_eye_worst.png)
+
+The power-up calibration at tt (S, extracted), with nominal devices and with mismatch sample 9, which has the largest untrimmed offset at tt (19.6 mV). The supply sleeps at 1 us and ramps up again, reset is released at 1.3 us, and the search fires the comparator from the 13th clock edge on. The code bits are read from the DAC's inputs. The nominal circuit returns to code 32, and sample 9 settles at code 29 with a residual of 0.60 mV.
+
+![Calibration transient at tt](img/datasheet_calibration.png)
+
+The offset before and after trim over the 20 mismatch samples at tt and ss_cold (S, extracted). The dotted line is the 15 mV limit and the dashed line the 5 mV stretch goal.
+
+![Offset over the mismatch samples](img/datasheet_offset.png)
