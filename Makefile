@@ -35,7 +35,7 @@ eye: setup layout
 plots: eye
 	cp build/plots/eye_tt.png build/plots/ac_tt.png doc/img/
 
-signoff: setup layout
+signoff: setup layout model
 	signoff run signoff/rgc_core.toml
 	signoff run $(CONFIG)
 

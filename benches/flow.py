@@ -72,6 +72,8 @@ def read_figures(work_home):
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
         "route_violations": max(int(errors), markers),
+        "cell_area_um2": metric(finish_metrics, "finish__design__instance__area", finish),
+        "die_area_um2": metric(finish_metrics, "finish__design__die__area", finish),
     }
 
 
@@ -128,6 +130,8 @@ def main():
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.3f}")
     print(f"route_violations = {figures['route_violations']}")
+    print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")
+    print(f"die_area_um2 = {figures['die_area_um2']:.1f}")
     return 0
 
 

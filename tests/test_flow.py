@@ -13,7 +13,8 @@ REPORT_LOG = (
     "read_liberty -corner slow /lib/sky130_fd_sc_hd__ss_100C_1v60.lib\n"
     "read_liberty -corner fast /lib/sky130_fd_sc_hd__ff_n40C_1v95.lib\n"
 )
-FINISH = {"finish__timing__setup__ws": 32.5, "finish__timing__hold__ws": 0.09}
+FINISH = {"finish__timing__setup__ws": 32.5, "finish__timing__hold__ws": 0.09,
+          "finish__design__instance__area": 1337.5, "finish__design__die__area": 6400}
 ROUTE = {"detailedroute__route__drc_errors": 0}
 DRC_MARKER = "violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
 
@@ -36,7 +37,8 @@ def work_home(folder, report_log=REPORT_LOG, finish=FINISH, route=ROUTE, drc="")
 
 def test_figures_read(tmp_path):
     figures = read_figures(work_home(tmp_path))
-    assert figures == {"setup_slack_ns": 32.5, "hold_slack_ns": 0.09, "route_violations": 0}
+    assert figures == {"setup_slack_ns": 32.5, "hold_slack_ns": 0.09, "route_violations": 0,
+                       "cell_area_um2": 1337.5, "die_area_um2": 6400}
 
 
 def test_drc_markers_counted(tmp_path):
@@ -50,6 +52,7 @@ def test_drc_markers_counted(tmp_path):
     pytest.param({"finish": None}, id="finish_metrics"),
     pytest.param({"finish": {"finish__timing__setup__ws": 1.0}}, id="hold_metric"),
     pytest.param({"finish": {**FINISH, "finish__timing__hold__ws": "N/A"}}, id="hold_not_a_number"),
+    pytest.param({"finish": {key: value for key, value in FINISH.items() if "area" not in key}}, id="area_metrics"),
     pytest.param({"route": None}, id="route_metrics"),
     pytest.param({"route": {}}, id="drc_metric"),
     pytest.param({"drc": None}, id="drc_report"),

@@ -22,7 +22,7 @@ Every figure in the first table comes from one run of `signoff run signoff/runey
 |---|---|---|---|---|
 | Transimpedance at 1 MHz | at least 66 dBOhm | 71.4 | 68.1 | ff_hot |
 | -3 dB bandwidth | at least 250 MHz (stretch 300) | 508 | 413 | ss_hot |
-| Input noise to 250 MHz, from .noise | at most 200 nA | 112 | 139 | ff_hot |
+| Input noise to 250 MHz, from .noise | at most 200 nA | 121 | 150 | ff_hot |
 | RGC loop phase margin | at least 45 deg | 102 | 102 | tt |
 | PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.2 | 99.0 | ss_cold |
 | Calibration cycles | at most 64 | 25 | 25 | every corner |
@@ -30,6 +30,14 @@ Every figure in the first table comes from one run of `signoff run signoff/runey
 | Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 4.9 | 6.2 | ss_cold |
 | Offset before trim, 20 mismatch samples | reported | 19.6 | 25.7 | ss_cold |
 | Supply current after calibration | at most 8 mA at tt | 1.57 | | |
+| Model against transistors, -3 dB bandwidth | at most 10 % | 1.06 | 1.74 | ss_hot |
+| FSM logic bench failures | 0 | 0 | | RTL, Icarus |
+| FSM outputs unknown after reset | 0 | 0 | | RTL, Icarus |
+| FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.58 | | flow |
+| FSM hold slack, routed, slow and fast corners | at least 0 ns | 0.092 | | flow |
+| FSM detailed-route violations | 0 | 0 | | flow |
+
+The model row compares the Verilog-A model, fitted at each corner from that corner's transistor runs, with the same transistors (model note). The logic and flow rows are run once, since no corner bears on them, and the flow times the FSM at its own slow and fast Liberty corners with a 5 % derate (cal_fsm note). The datasheet (`doc/datasheet.md`) gives every figure at every corner, the sensitivity for a bit-error ratio of 1e-12, the compression point, the area and the main curves.
 
 The stretch offset row (5 mV) is met at tt and missed at ss_cold. It gates nothing, and the DAC note sets out what the residual is made of and what would reach 5 mV. The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
 
@@ -57,25 +65,27 @@ The layout and its common-centroid floorplan are described in the rgc_core note.
 |---|---|---|
 | `gain_load_short`: the gain stage's load resistors drawn 1.65 um long where 3.65 um was meant | `cells/gain_stage.spice` | `transimpedance` (runeye) |
 | `m1_finger_on_signal_drain`: one replica M1 finger of the interleaved row strapped to `out_sig` | `layout/rgc_core.tcl` | `lvs` (rgc_core) |
+| `rd_drawn_at_sink_length`: the core's RD segments drawn 5.32 um long, the length of RSS, where 9.16 um was meant | `layout/rgc_core.tcl` | `transimpedance` (runeye) |
+| `fsm_settle_off_by_one`: the FSM's settle counter compared with 12 where 11 was meant | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
 
-Each is a patch under `tests/faults/` that signoff's `faults` check applies to a copy of the project.
+Each is a patch under `tests/faults/` that signoff's `faults` check applies to a copy of the project. `rd_drawn_at_sink_length` also moves the model's fitted figures: `make fault-model` fits the model on a copy with the fault, and the model note gives the transimpedance falling from 71.4 to 67.5 dBOhm and the pole pair moving from 623 to 729 MHz at tt.
 
-Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints: the Verilog-A model, the logic bench and reset test, the FSM's flow, the two faults that come with the model and the logic, and the datasheet.
+Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints. It holds none at present. The stretch offset row at ss_cold is missed and printed as such, but it gates nothing.
 
 ## Getting started
 
-The machine needs ngspice 45 with Verilator support (`vlnggen`), Verilator, Magic, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. Two commands set everything up on a fresh machine:
+The machine needs ngspice 45 with Verilator support (`vlnggen`), Verilator, Icarus Verilog, OpenVAF, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. Two commands set everything up on a fresh machine:
 
 ```
 make eye     # the whole front end calibrating and taking PRBS7 at tt, with build/plots/eye_tt.png
 make test    # the pytest suite: measurements with known answers and the FSM in d_cosim
 ```
 
-Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending` and its own wall time. On a clean clone on 8 cores it took 1102 s (18 minutes), most of it the 40 mismatch samples and five eye runs of the front end's sign-off.
+Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending` and its own wall time. On a clean clone on 8 cores it took 1102 s (18 minutes), most of it the 40 mismatch samples and five eye runs of the front end's sign-off.
 
-Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples, `make crossings` and `make range` the crossing and trim-range runs, and `make review` the design review's rounding, headroom and noise runs.
+Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples, `make crossings` and `make range` the crossing and trim-range runs, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
 
-Sign-off is `signoff`, a tool the project needs and does not contain. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is the state today.
+Sign-off is `signoff`, a tool the project needs and does not contain. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is on the pending list.
 
 ## Layout of the repository
 
@@ -83,9 +93,11 @@ Sign-off is `signoff`, a tool the project needs and does not contain. Only its l
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block: `rgc_core`, `gain_stage`, `dac`, `comparator`, `bias`, and the analog top `runeye` |
 | `rtl/` | `cal_fsm.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `core`, the loop command bench and their post scripts; `blocks/` holds the comparator and DAC testbenches, and `crossings.toml` the crossing runs |
+| `model/` | The Verilog-A model of the signal path |
+| `flow/` | The FSM's OpenROAD-flow-scripts configuration and constraints |
+| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `core`, the command benches `loop`, `model`, `logic` and `flow`, and their post scripts; `logic/` holds the FSM's SystemVerilog testbenches, `blocks/` the comparator and DAC testbenches, `crossings.toml` the crossing runs and `datasheet.toml` the datasheet's transfer and noise-density runs |
 | `layout/` | The Magic Tcl script that draws `rgc_core`, and scripts for its picture and its net capacitances |
-| `runeye_meas/` | Measurements used by the benches: bandwidth, eye, offset, loop, cycles, the block testbenches' figures, and netlist edits that find the core's devices by their terminals |
+| `runeye_meas/` | Measurements used by the benches: bandwidth, eye, offset, loop, cycles, the model's fits, compression and sensitivity, the block testbenches' figures, and netlist edits that find the core's devices by their terminals |
 | `signoff/` | The configurations of the front end (`runeye.toml`, kind models) and of the drawn core (`rgc_core.toml`, kind analog), the locked limits and the pending list |
-| `doc/` | Block notes, the design review table and the notes on design failures |
+| `doc/` | The datasheet and its plot and area scripts, block notes, the model note, the design review table and the notes on design failures |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/`, and the planted faults in `tests/faults/` |

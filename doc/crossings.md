@@ -19,26 +19,32 @@ The benches are `ac`, `noise`, `loop` and `cal` as in the sign-off configuration
 signoff sim benches/crossings.toml ac noise loop cal comparator dac -j 3 --out build/crossings/sim
 ```
 
-and leaves its log in `build/crossings/run.log`. Every figure below comes from that run. The RGC core is simulated as extracted from its layout (capacitance only), as in the sign-off configuration, and the other blocks as schematics. The comparator testbench does not contain the core.
+and leaves its log in `build/crossings/run.log`. Every figure below comes from that run, except the input noise. That column was run again after the noise sweep was corrected to end on 250 MHz (design failure note "Noise integrated to 224 MHz, not 250 MHz"), by
+
+```
+signoff sim benches/crossings.toml noise -j 2 --out build/crossings/noise
+```
+
+The RGC core is simulated as extracted from its layout (capacitance only), as in the sign-off configuration, and the other blocks as schematics. The comparator testbench does not contain the core.
 
 ## Specification rows
 
 | Crossing | Transimpedance (dBOhm) | Bandwidth (MHz) | Input noise (nA) | Phase margin (deg) | Trimmed offset (mV) | Calibration cycles |
 |----------|------|------|------|------|------|------|
 | Limit | at least 66 | at least 250 | at most 200 | at least 45 | at most 15 | at most 64 |
-| `ss_cold_rc_nom` | 72.07 | 531 | 99.4 | 106.3 | 0.027 | 25 |
-| `ff_hot_low_supply` | 67.99 | 490 | 140.5 | 115.7 | 0.027 | 25 |
-| `ss_cold_rc_low` | 69.44 | 618 | 105.2 | 106.4 | 0.020 | 25 |
-| `ss_hot_rc_low` | 67.90 | 531 | 142.0 | 107.7 | 0.018 | 25 |
-| `ff_cold_rc_high` | 74.42 | 432 | 94.4 | 108.8 | 0.047 | 25 |
-| `ff_hot_rc_high` | 72.91 | 391 | 125.5 | 111.8 | 0.037 | 25 |
+| `ss_cold_rc_nom` | 72.07 | 531 | 107.3 | 106.3 | 0.027 | 25 |
+| `ff_hot_low_supply` | 67.99 | 490 | 151.0 | 115.7 | 0.027 | 25 |
+| `ss_cold_rc_low` | 69.44 | 618 | 112.8 | 106.4 | 0.020 | 25 |
+| `ss_hot_rc_low` | 67.90 | 531 | 152.9 | 107.7 | 0.018 | 25 |
+| `ff_cold_rc_high` | 74.42 | 432 | 102.1 | 108.8 | 0.047 | 25 |
+| `ff_hot_rc_high` | 72.91 | 391 | 136.7 | 111.8 | 0.037 | 25 |
 
 Every row is met at every crossing, and no block stops working. The trimmed offset is that of a matched circuit, which calibrates to code 32 at every crossing. The search itself is exercised in the section below.
 
 Two crossings come out slightly worse than any sign-off corner:
 
 - The lowest transimpedance, 67.90 dBOhm, is at `ss_hot_rc_low`. Low resistors give a low RD and RL, and slow transistors at 125 C give the gain stage little gm. The margin to the limit is 1.9 dB.
-- The highest noise, 142.0 nA, is also at `ss_hot_rc_low`, against 139.5 nA at ff_hot. The margin to the limit is 58 nA.
+- The highest noise, 152.9 nA, is also at `ss_hot_rc_low`, against 149.7 nA at ff_hot. The margin to the limit is 47 nA.
 
 The lowest bandwidth, 391 MHz at `ff_hot_rc_high`, lies below the 413 MHz of ss_hot. High resistors and capacitors with a 125 C rise of the resistors slow the RD node most, and the margin to the limit is 141 MHz.
 

@@ -47,7 +47,7 @@ The subcircuit line is `.subckt dac d0 d1 d2 d3 d4 d5 cal iout_sig iout_rep vbp 
 - The outputs drive the real `rgc_core` inputs, with the photodiode model on `in_sig` and the gain stage on the RGC outputs, through zero-volt sources that read the currents. The outputs therefore sit at the corner's RGC input level (`in_sig_v`, 0.66 to 0.73 V).
 - The code and `cal` come through `sky130_fd_sc_hd__buf_2` cells.
 - The static transfer is 128 operating points, all 64 codes with `cal` low and high. The step is the endpoint slope of the differential current with `cal` low, and DNL and INL are taken against it, in steps. The half step is the change of `iout_rep` when `cal` rises, at code 32.
-- The noise of `iout_sig` and of `iout_sig - iout_rep` at code 32 (`cal` low) is integrated from 10 kHz to 250 MHz, with the bias block's noise included.
+- The noise of `iout_sig` and of `iout_sig - iout_rep` at code 32 (`cal` low) is integrated from 2.5 kHz to 250 MHz, with the bias block's noise included.
 
 ## Static transfer
 
@@ -86,7 +86,9 @@ All 40 samples are monotonic. The spread of the unit current between samples mov
 
 ## Noise
 
-At code 32 the noise current of `iout_sig` is 44 nA rms at tt and 42 nA at ss_cold (10 kHz to 250 MHz). That of `iout_sig - iout_rep` is lower, 35 nA at tt and 31 nA at ss_cold, because the noise of `vbp` moves both outputs together and cancels in the difference. Over the corners the differential figure lies between 31 and 39 nA (ff_hot), and over the mismatch samples it stays within 1 nA of the nominal figure.
+At code 32 the noise current of `iout_sig` is 46 nA rms at tt and 44 nA at ss_cold (2.5 kHz to 250 MHz). That of `iout_sig - iout_rep` is lower, 37 nA at tt and 33 nA at ss_cold, because the noise of `vbp` moves both outputs together and cancels in the difference. Over the corners the differential figure lies between 33 and 42 nA (ff_hot), and over the 20 mismatch samples it stays within 1 nA of the nominal figure.
+
+These noise figures were run again after the sweep was corrected (design failure note "Noise integrated to 224 MHz, not 250 MHz"), with the DAC part of `make blocks` alone: `signoff sim benches/blocks/blocks.toml dac` at the five corners, and with `--corner tt,ss_cold --samples 20` (schematic). The static figures above did not change.
 
 ## Offset after trim and the stretch row
 
@@ -94,7 +96,7 @@ The specification's stretch row asks for at most 5 mV of output offset after tri
 
 The search rounds: one code step moves the differential input current by 2 Iu, and the half-step unit makes the search stop within Iu of the balance. Before the comparator's offset is added, the residual can therefore reach Iu times the transimpedance. With the design's 1 uA unit and 74.2 dBOhm at ss_cold (5.1 kohm, `ac` bench of the sign-off run) that is 5.1 mV. With the 0.912 uA that the bias block gives at ss_cold it is 4.7 mV, and 4.3 to 5.2 mV over the 20 samples. Where a step is wider than the average (DNL of up to +0.48 at ss_cold), the bound grows in proportion, to about 6.6 mV around the widest step of 2.59 uA.
 
-The comparator reads the front end's outputs, so its offset adds in full. Its sigma is 1.52 mV at ss_cold (comparator note), and the worst of 20 normal samples lies about 2.2 sigma out, about 3.3 mV. Rounding and comparator together give about 8 mV at worst, consistent with the 6.2 mV of the sign-off run and the 7.2 mV of the first cut, whose samples happened to come closer to that bound. Noise is not in that figure, because ngspice devices are silent in transient. As an estimate from `.noise`, the 112 nA rms input noise at tt (sign-off run) times the transimpedance is about 0.4 mV rms at the comparator input.
+The comparator reads the front end's outputs, so its offset adds in full. Its sigma is 1.52 mV at ss_cold (comparator note), and the worst of 20 normal samples lies about 2.2 sigma out, about 3.3 mV. Rounding and comparator together give about 8 mV at worst, consistent with the 6.2 mV of the sign-off run and the 7.2 mV of the first cut, whose samples happened to come closer to that bound. Noise is not in that figure, because ngspice devices are silent in transient. As an estimate from `.noise`, the 121 nA rms input noise at tt (sign-off run) times the transimpedance is about 0.45 mV rms at the comparator input.
 
 Reaching 5 mV at ss_cold needs the rounding bound plus the comparator's worst below 5 mV. With the present comparator (3.3 mV) the rounding must stay under about 1.7 mV, which is a unit near 0.3 uA, or 0.25 uA to allow for DNL. The options, with their costs at ss_cold:
 

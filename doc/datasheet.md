@@ -24,13 +24,16 @@ Every figure below names its run by one of the keys in this table.
 | C | `signoff run signoff/rgc_core.toml` | `build/signoff/rgc_core` |
 | D | `signoff sim benches/datasheet.toml transfer density --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet/sim` | `build/datasheet/sim` |
 | A | `python3 doc/device_area.py` | printed |
+| P | `make model-prbs` | `build/model/prbs_ss_cold.txt`, `build/model/prbs_ff_hot.txt` |
 
 The source of a figure is one of the following:
 
 - extracted: the RGC core simulated as extracted from its layout (capacitance only), and the gain stage, DAC, comparator and bias block as schematics with estimated wire loads. signoff reports such a row as "met on the schematic", because part of the circuit is schematic.
 - layout: the drawn core alone (area, DRC and LVS).
 - schematic: device sizes read from the schematics in `cells/`.
-- model: the Verilog-A model of the signal path.
+- model: the Verilog-A model of the signal path, fitted at each corner from that corner's extracted transistor runs (model note).
+- RTL: the calibration FSM's SystemVerilog in Icarus.
+- flow: the FSM placed and routed by the stock OpenROAD flow on sky130hd and timed by it at its slow and fast Liberty corners.
 
 The benches drive `in_sig` through the photodiode model (current source, 0.5 pF, 20 ohm) and load each output with one more `gain_stage`, which has its own supply so that the supply current counts the front end alone. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low).
 
@@ -73,14 +76,14 @@ The calibration FSM `cal_fsm` connects to `d0` to `d5`, `cmp_clk`, `cmp_en` and 
 
 ## Specification
 
-Each row of the specification, with its limit and its value at each corner. The mismatch rows give the worst of 20 fixed-seed samples at tt and ss_cold, and are not run at the other corners (n/a). A value marked (pending) belongs to a part of the project that is not finished, and no figure for it exists yet.
+Each row of the specification, with its limit and its value at each corner. The mismatch rows give the worst of 20 fixed-seed samples at tt and ss_cold, and are not run at the other corners (n/a). The logic and flow rows are run once, with no corner (listed under tt).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | `transimpedance` | Differential transimpedance at 1 MHz (dBOhm) | at least 66 | 71.40 | 74.23 | 72.67 | 69.65 | 68.14 | extracted | S |
 | `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 508 | 463 | 413 | 580 | 506 | extracted | S |
 | `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 508 | 463 | 413 | 580 | 506 | extracted | S |
-| `noise` | Input noise current from .noise (nA rms) | at most 200 | 112.4 | 96.4 | 129.4 | 103.9 | 139.5 | extracted | S |
+| `noise` | Input noise current from .noise, to 250 MHz (nA rms) | at most 200 | 121.3 | 104.7 | 141.7 | 111.1 | 149.7 | extracted | S |
 | `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 102.0 | 106.4 | 108.5 | 107.8 | 110.4 | extracted | S |
 | `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | n/a | n/a | n/a | n/a | extracted | S |
 | `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | 98.95 | 99.14 | 99.23 | 99.38 | extracted | S |
@@ -90,18 +93,27 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 4.93 | 6.22 (missed) | n/a | n/a | n/a | extracted | S |
 | `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 19.57 | 25.66 | n/a | n/a | n/a | extracted | S |
 | `supply_current` | Supply current after calibration (mA) | at most 8 | 1.570 | n/a | n/a | n/a | n/a | extracted | S |
-| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | (pending) | (pending) | (pending) | (pending) | (pending) | model | (pending) |
-| long PRBS eye | PRBS eye of the long record (%) | (pending) | n/a | (pending) | n/a | n/a | (pending) | model | (pending) |
-| long PRBS BER | Bit error ratio of the long record | (pending) | n/a | (pending) | n/a | n/a | (pending) | model | (pending) |
-| `logic_bench` | Self-checking FSM bench failures | at most 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
-| `logic_reset` | Outputs unknown after reset, Icarus | at most 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
-| `flow_setup_slack` | Worst setup slack of the routed FSM (ns) | at least 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
-| `flow_hold_slack` | Worst hold slack of the routed FSM (ns) | at least 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
-| `flow_route_violations` | Detailed-route DRC violations of the FSM | at most 0 | (pending) | n/a | n/a | n/a | n/a | (pending) | (pending) |
+| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 1.06 | 1.19 | 1.74 | 0.84 | 0.80 | model against extracted | S |
+| `logic_bench` | Self-checking FSM bench failures | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
+| `logic_reset` | Outputs unknown after reset, Icarus | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
+| `flow_setup_slack` | Worst setup slack of the routed FSM, slow and fast (ns) | at least 0 | 32.58 | n/a | n/a | n/a | n/a | flow | S |
+| `flow_hold_slack` | Worst hold slack of the routed FSM, slow and fast (ns) | at least 0 | 0.092 | n/a | n/a | n/a | n/a | flow | S |
+| `flow_route_violations` | Detailed-route DRC violations of the FSM | at most 0 | 0 | n/a | n/a | n/a | n/a | flow | S |
 
 Every row with a value is met except the stretch offset row at ss_cold (6.22 mV against 5 mV), which gates nothing. The DAC note sets out what the residual is made of. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
 
-Run S was made before the noise bench's sweep was corrected (design failure note "Noise integrated to 224 MHz, not 250 MHz"), so its `noise` row was integrated from 10 kHz to 223.9 MHz only. Run D repeats the corrected sweep (2.5 kHz to exactly 250 MHz) and gives 121.3 nA at tt and 149.7 nA at ff_hot (`in_band_na`, extracted), 7 to 8 % above the row. Both stay below the 200 nA limit.
+The model's fitted figures at each corner (transimpedance, pole pair, noise terms, trim step and half step) are in the model note, from the same `model` bench.
+
+## Long PRBS records
+
+The model carries records too long for transistor runs. `make model-prbs` fits it at ss_cold and ff_hot through the `model` bench and drives it with 10,160 bits of PRBS7 at 300 Mb/s and 100 uA pp, with a seeded input noise record shaped to the noise that the transistors' `.noise` gives at that corner (ngspice devices make no noise in transient). The eye is measured about its own mid level, and the bit-error ratio is that of Gaussian noise of the measured sigma at the eye's levels.
+
+| Corner | Eye opening (%) | Settled swing (mV) | Noise sigma at the output (mV) | Q | Implied bit-error ratio | Source | Run |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 96.6 | 244.8 | 0.96 | 127 | about 1e-3531 | model | P |
+| ff_hot | 96.9 | 176.0 | 0.65 | 134 | about 1e-3930 | model | P |
+
+At 100 uA pp the signal is far above the noise, so no error can be counted or expected. The model's eye opening is about 2.5 points below that of the transistors' shorter `eye` runs (run S). The long records carry noise, which the transistor runs lack, and the model's large-signal behaviour is a fitted tanh. Which of the two makes the difference was not separated.
 
 ## Supply current
 
@@ -115,15 +127,15 @@ The `cal` bench measures the current from `vdd` in a 300 ns window after `done`,
 
 We estimate the input sensitivity from the input-referred noise. With Gaussian noise of rms value `in` at the decision point, a bit error ratio of 1e-12 needs Q = 7.03, and the optical modulation amplitude, expressed as photocurrent, must be at least 2 Q `in`. The noise is the small-signal `.noise` of the front end at mid-code, referred to the photodiode current, so the figure leaves out intersymbol interference, the offset residual and the noise of any later stage. It is an estimate, and not a simulated bit error ratio. Dividing by the photodiode's responsivity turns it into optical power.
 
-| Corner | Noise row, S (nA rms) | Sensitivity (uA pp) | Noise to 250 MHz, D (nA rms) | Sensitivity (uA pp) |
-|---|---|---|---|---|
-| tt | 112.4 | 1.58 | 121.3 | 1.71 |
-| ss_cold | 96.4 | 1.36 | 104.7 | 1.47 |
-| ss_hot | 129.4 | 1.82 | 141.7 | 1.99 |
-| ff_cold | 103.9 | 1.46 | 111.1 | 1.56 |
-| ff_hot | 139.5 | 1.96 | 149.7 | 2.11 |
+| Corner | Input noise to 250 MHz (nA rms) | Sensitivity at BER 1e-12 (uA pp) |
+|---|---|---|
+| tt | 121.3 | 1.71 |
+| ss_cold | 104.7 | 1.47 |
+| ss_hot | 141.7 | 1.99 |
+| ff_cold | 111.1 | 1.56 |
+| ff_hot | 149.7 | 2.11 |
 
-The first pair of columns uses the `noise` row of run S, integrated to 223.9 MHz, and the second ngspice's integral over the corrected band in run D. Both are extracted. The worst corner is ff_hot, where the sensitivity is 2.11 uA pp over the whole band, against 1.71 uA pp at tt. The density plot below is from run D, and its integral from 2.5 kHz to 250 MHz agrees with ngspice's within 0.6 % at every corner.
+The noise is the `noise` row of run S, and the sensitivity is `oma_sensitivity_ua` of the `density` bench in run D, which integrates the same band to the same figure. Both are extracted. The worst corner is ff_hot, at 2.11 uA pp, against 1.71 uA pp at tt. The density plot below is from run D, and its integral from 2.5 kHz to 250 MHz agrees with ngspice's within 0.6 % at every corner.
 
 ![Input-referred noise current density over the five corners](img/datasheet_noise.png)
 
@@ -157,7 +169,7 @@ The RGC core is drawn, and its area is 2518.9 um2 (30.1 x 83.6 um, `rgc_core.are
 | `bias` | 33, 160.2 | 11, 189.4 | 3, 300.0 | 649.6 | A |
 | Front end, at least | | | | 4014.6 | C and A |
 
-The calibration FSM is not included, because it has not been through the flow yet.
+The calibration FSM is standard cells. The flow places it with 149 instances (23 flip-flops and 39 hold-repair buffers among them) and 1337.5 um2 of cell area in an 80 x 80 um die (`finish__design__instance__area` and `finish__design__die__area` in the flow's own report of run S, which the `flow` bench prints as `cell_area_um2` and `die_area_um2`). The die is sized for the stock power grid and is not a floorplan of the chip.
 
 ## Plots
 

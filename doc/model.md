@@ -79,6 +79,23 @@ One `make model-prbs` took 3 min 16 s on one core, of which the two records took
 
 With 100 uA peak to peak, half the swing is over a hundred times the noise sigma, so the error ratio is far below anything that a record can count. Its log10 is given because the ratio itself is below the double range.
 
+## Planted core fault
+
+The planted fault `rd_drawn_at_sink_length` (`tests/faults/rd_drawn_at_sink_length.patch`) draws the core's load resistors RD at 5.32 um, the length of RSS in the row above, where 9.16 um was meant. signoff's faults check expects the `transimpedance` row to catch it. `make fault-model` applies the patch to a copy of the project, draws that copy's core and runs the `model` bench on it at tt, beside the same bench on the project. Both are extracted cores with the other blocks as schematic.
+
+| Fitted figure at tt | Project | With the fault |
+|---|---|---|
+| `tz` (dBohm) | 71.40 | 67.45 |
+| `pole_freq` (MHz) | 622.7 | 729.0 |
+| `pole_q` | 0.609 | 0.745 |
+| `rin` (ohm) | 137.3 | 117.1 |
+| `noise_white` (pA/sqrt(Hz)) | 7.00 | 8.13 |
+| `step` (mV) | 7.27 | 4.57 |
+| Bandwidth, transistors and model (MHz) | 507.9 and 502.5 | 752.4 and 731.5 |
+| `bw_error_pct` | 1.06 | 2.78 |
+
+The shorter RD lowers the transimpedance by 4 dB and the output step of the trim DAC in proportion, moves the dominant pole up and adds its own thermal noise at the input. The model still follows the faulty transistors, so the fault is a figure of the circuit and not a model error.
+
 ## Not done
 
 - The model is linear in the pole pair. Its only large-signal effect is the tanh compression, which is fitted from the DC code sweep (plus or minus 64 uA of differential current) and extrapolated to the 100 uA of the PRBS records. The compression of the RGC itself at high photocurrent is not fitted.

@@ -36,17 +36,19 @@ In the `loop` bench of the sign-off run (Tian probe at the M1 gates of the extra
 
 ## Noise
 
-From `make review` (`noise` bench, extracted core with the other blocks schematic), input-referred, nA rms to 250 MHz, both sides counted:
+From the `noise` bench's post log in `signoff run signoff/runeye.toml` (extracted core with the other blocks schematic, the same breakdown that `make review` prints), input-referred, nA rms to 250 MHz, both sides counted:
 
 | Source | tt | ff_hot |
 |---|---|---|
-| RD | 55.9 | 67.7 |
-| Input sinks MS with RSS | 70.5 | 84.6 |
-| Booster MB, RB, RSB | 42.5 | 43.6 |
-| M1 | 12.1 | 16.2 |
-| Gain stage | 36.8 | 62.9 |
-| DAC at mid-code | 35.0 | 39.5 |
-| Total | 112.4 | 139.5 |
+| RD | 59.0 | 71.5 |
+| Input sinks MS with RSS | 74.8 | 89.7 |
+| Booster MB, RB, RSB | 50.1 | 51.5 |
+| M1 | 14.4 | 19.2 |
+| Gain stage | 39.0 | 66.8 |
+| DAC at mid-code | 37.0 | 41.7 |
+| Total | 121.3 | 149.7 |
+
+Earlier figures in this note's history stopped at 223.9 MHz (design failure note "Noise integrated to 224 MHz, not 250 MHz"). The booster's share rose most when the band was made whole, because its noise reaches the input mainly near the top of the band.
 
 The post script groups the core's devices by their terminals, as the loop bench finds M1, so that the extracted devices land in the right rows. The sinks are the largest share and exceed the plan's 65 nA. A larger RSS would lower it, but MS must stay saturated with the input at 0.66 V (ss_hot), which leaves room for about 0.33 V across RSS.
 
