@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from runeye_meas import MeasurementError, eye_opening, prbs7, read_wrdata
+from runeye_meas.eye import nrz_points
 from runeye_meas.fit import bit_error_ratio, noise_density, seeded_noise
 from runeye_meas.table import read_figures
 
@@ -32,14 +33,7 @@ PARAMETERS = ["rin", "vin", "tz", "pole_freq", "pole_q", "out_cm", "swing_limit"
 
 
 def photocurrent(bits):
-    points = [(0.0, LOW), (START, LOW)]
-    level = LOW
-    for index, bit in enumerate(bits):
-        target = HIGH if bit else LOW
-        if target != level:
-            edge = START + index * BIT
-            points += [(edge, level), (edge + EDGE, target)]
-            level = target
+    points = nrz_points(bits, START, BIT, EDGE, LOW, HIGH)
     return "IPD 0 pd pwl(\n" + "\n".join(f"+ {t:.6e} {value:.6e}" for t, value in points) + "\n+ )"
 
 

@@ -16,6 +16,21 @@ def prbs7(count, state=0x7F):
     return bits
 
 
+def nrz_points(bits, start, bit_period, edge, low, high):
+    """PWL corners of an NRZ current from `start`, each change ramped over `edge` from its bit boundary."""
+    if edge <= 0 or edge >= bit_period:
+        raise MeasurementError("the edge must be positive and shorter than a bit")
+    points = [(0.0, low), (start, low)]
+    level = low
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            time = start + index * bit_period
+            points += [(time, level), (time + edge, target)]
+            level = target
+    return points
+
+
 def _run_ends(bits, length):
     """Indices of bits that end a run of at least `length` equal bits."""
     ends = []

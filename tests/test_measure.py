@@ -248,3 +248,25 @@ def test_committed_prbs_stimulus_is_current(tmp_path, monkeypatch):
     (tmp_path / "benches" / "include").mkdir(parents=True)
     generator.main()
     assert (tmp_path / "benches" / "include" / "prbs7_300m.sp").read_text() == committed
+
+
+# NRZ STIMULUS
+def test_nrz_points_ramps_each_change():
+    from runeye_meas.eye import nrz_points
+
+    points = nrz_points([1, 1, 0, 1], start=10e-9, bit_period=4e-9, edge=1e-9, low=0.0, high=5.0)
+    expected = [
+        (0.0, 0.0), (10e-9, 0.0),
+        (10e-9, 0.0), (11e-9, 5.0),
+        (18e-9, 5.0), (19e-9, 0.0),
+        (22e-9, 0.0), (23e-9, 5.0),
+    ]
+    assert np.allclose(points, expected, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("edge", [0.0, 4e-9])
+def test_nrz_points_rejects_edge(edge):
+    from runeye_meas.eye import nrz_points
+
+    with pytest.raises(MeasurementError):
+        nrz_points([1, 0], start=0.0, bit_period=4e-9, edge=edge, low=0.0, high=1.0)
