@@ -15,10 +15,10 @@ from runeye_meas.fit import (
     fit_code_sweep,
     fit_noise,
     fit_pole_pair,
-    integrated_noise,
     photodiode_divider,
     pole_frequencies,
 )
+from runeye_meas.receiver import integrated_noise
 from runeye_meas.waveform import print_figure
 
 OSDI = ROOT / "build" / "model" / "runeye_fe.osdi"
@@ -226,8 +226,8 @@ def main():
     print_figure("noise_white_pa", noise_fit["white"], 1e12)
     print_figure("flicker_corner_khz", noise_fit["flicker_corner"], 1e-3)
     print_figure("noise_voltage_nv", noise_fit["voltage"], 1e9)
-    print_figure("in_rms_transistors_na", integrated_noise(noise["x"], noise["density"], NOISE_STOP), 1e9)
-    print_figure("in_rms_na", integrated_noise(model_noise["x"], model_noise["density"], NOISE_STOP), 1e9)
+    print_figure("in_rms_transistors_na", integrated_noise(noise["x"], noise["density"], noise["x"][0], NOISE_STOP), 1e9)
+    print_figure("in_rms_na", integrated_noise(model_noise["x"], model_noise["density"], model_noise["x"][0], NOISE_STOP), 1e9)
     print_figure("offset_mid_mv", trim["offset_mid"], 1e3)
     print_figure("step_mv", trim["step"], 1e3)
     print_figure("half_step_mv", trim["half_step"], 1e3)

@@ -101,22 +101,6 @@ def fit_noise(freq, density, cpd):
     }
 
 
-def integrated_noise(freq, density, stop):
-    """Rms of a density from the first frequency to stop, log-interpolated to stop."""
-    freq, density = check_trace(freq, density, "noise density")
-    density = np.asarray(density, dtype=float)
-    if not freq[0] < stop <= freq[-1] * (1 + 1e-9):
-        raise MeasurementError(f"{stop:g} Hz lies outside the spectrum {freq[0]:g} to {freq[-1]:g} Hz")
-    if np.any(freq <= 0) or np.any(density < 0):
-        raise MeasurementError("noise frequencies must be positive and densities not negative")
-    stop = min(stop, freq[-1])
-    end = np.interp(math.log10(stop), np.log10(freq), np.log10(np.maximum(density, 1e-300)))
-    keep = freq < stop
-    grid = np.append(freq[keep], stop)
-    power = np.append(density[keep] ** 2, 10 ** (2 * end))
-    return float(math.sqrt(np.trapezoid(power, grid)))
-
-
 def trim_offset(codes, cal, offset_mid, step, half_step, swing_limit, mid_code=32):
     """Differential output against code: a linear trim compressed by a tanh of swing_limit."""
     linear = offset_mid + step * (np.asarray(codes, dtype=float) - mid_code) + half_step * np.asarray(cal, dtype=float)

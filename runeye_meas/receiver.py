@@ -98,6 +98,49 @@ def compression_point(current, output, drop_db=1.0, sign=1):
     return {"input": float(magnitude), "output": float(swing), "slope": float(slope)}
 
 
+def _from_zero(current, values, label):
+    current, values = check_trace(current, values, label)
+    values = np.asarray(values, dtype=float)
+    if not current[0] <= 0 < current[-1]:
+        raise MeasurementError(f"{label}: the sweep must run from zero input or below into positive input")
+    return current, values - float(np.interp(0.0, current, values))
+
+
+def output_limit(current, output, sign=1):
+    """Largest output change from its zero-input value, over the inputs of the sign given."""
+    current, change = _from_zero(current, output, "transfer")
+    if sign not in (1, -1):
+        raise MeasurementError("sign must be +1 or -1")
+    side = change[current * sign > 0]
+    if len(side) < 2:
+        raise MeasurementError("fewer than two sweep points on that side of zero")
+    return float(np.max(np.abs(side)))
+
+
+def level_shift(current, level, upto):
+    """Largest move of a node's level from its zero-input value, for inputs from 0 to upto."""
+    current, change = _from_zero(current, level, "input level")
+    if upto > current[-1]:
+        raise MeasurementError(f"the sweep ends at {current[-1] * 1e6:.4g} uA, short of {upto * 1e6:.4g} uA (truncated)")
+    inside = (current >= 0) & (current <= upto)
+    return float(np.max(np.abs(change[inside])))
+
+
+def level_rise(current, level, rise):
+    """Lowest positive input at which a node's level has risen by `rise` over its zero-input value."""
+    current, change = _from_zero(current, level, "input level")
+    positive = current > 0
+    steps, change = current[positive], change[positive]
+    above = np.nonzero(change > rise)[0]
+    if len(above) == 0:
+        raise MeasurementError(f"the level never rises by {rise:g} up to {steps[-1] * 1e6:.4g} uA (truncated sweep)")
+    index = above[0]
+    if index == 0:
+        return float(steps[0])
+    fraction = (rise - change[index - 1]) / (change[index] - change[index - 1])
+    return float(steps[index - 1] + fraction * (steps[index] - steps[index - 1]))
+
+
 def read_transfer(path):
     """The deck's `wrdata transfer.dat vdiff v(in_sig) out_cm`, as a dict."""
     return read_wrdata(path, ["vdiff", "in_sig", "out_cm"])

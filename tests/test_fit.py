@@ -11,7 +11,6 @@ from runeye_meas.fit import (
     fit_code_sweep,
     fit_noise,
     fit_pole_pair,
-    integrated_noise,
     noise_density,
     photodiode_divider,
     pole_frequencies,
@@ -92,18 +91,6 @@ def test_noise_of_zero_density_fails():
     density[10] = 0
     with pytest.raises(MeasurementError):
         fit_noise(freq, density, 0.5e-12)
-
-
-def test_integrated_flat_density():
-    freq = np.logspace(4, 9, 101)
-    rms = integrated_noise(freq, np.full_like(freq, 10e-12), 250e6)
-    assert rms == pytest.approx(10e-12 * math.sqrt(250e6 - 1e4), rel=1e-6)
-
-
-def test_integration_past_the_spectrum_fails():
-    freq = np.logspace(4, 8, 81)
-    with pytest.raises(MeasurementError):
-        integrated_noise(freq, np.full_like(freq, 10e-12), 250e6)
 
 
 # CODE SWEEP

@@ -7,6 +7,9 @@ import pytest
 from runeye_meas.errors import MeasurementError
 from runeye_meas.receiver import (
     compression_point,
+    level_rise,
+    level_shift,
+    output_limit,
     integrated_noise,
     oma_sensitivity,
     q_factor,
@@ -87,6 +90,32 @@ def test_read_transfer_of_truncated_sweep_fails():
 def test_read_transfer_of_garbled_file_fails():
     with pytest.raises(MeasurementError):
         read_transfer(CASES / "transfer_garbled.dat")
+
+
+# OUTPUT LIMIT AND INPUT NODE
+def test_output_limit_of_tanh_on_each_side():
+    current = np.linspace(-300e-6, 300e-6, 601)
+    output = 0.005 + np.where(current > 0, 0.2, 0.25) * np.tanh(current / 50e-6)
+    assert output_limit(current, output, sign=1) == pytest.approx(0.2, rel=1e-3)
+    assert output_limit(current, output, sign=-1) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_level_rise_and_shift_of_a_known_node():
+    # flat to 100 uA, then 2 mV per uA: 0.1 V is reached at 150 uA
+    current = np.linspace(-50e-6, 300e-6, 351)
+    level = 0.7 + np.where(current > 100e-6, 2e3 * (current - 100e-6), 0.0)
+    assert level_rise(current, level, 0.1) == pytest.approx(150e-6, rel=1e-6)
+    assert level_shift(current, level, 120e-6) == pytest.approx(0.04, rel=1e-6)
+    assert level_shift(current, -level, 120e-6) == pytest.approx(0.04, rel=1e-6)
+
+
+def test_level_rise_truncated_fails():
+    current = np.linspace(0, 120e-6, 121)
+    level = 0.7 + 1e3 * current
+    with pytest.raises(MeasurementError, match="truncated"):
+        level_rise(current, level, 0.2)
+    with pytest.raises(MeasurementError, match="truncated"):
+        level_shift(current, level, 150e-6)
 
 
 # NOISE AND SENSITIVITY

@@ -46,7 +46,7 @@ The analog top `runeye` has these pins.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | `in_sig` | in | 0.66 to 0.73 V DC over the corners (`in_sig_v`, S, extracted) | Photodiode input, photocurrent flows into the pin |
-| `outp`, `outn` | out | common mode 0.88 to 1.34 V (`out_cm_v`, S, extracted), differential output limits at 175 to 252 mV (D, extracted) | Differential output to the next gain stage |
+| `outp`, `outn` | out | common mode 0.88 to 1.34 V (`out_cm_v`, S, extracted), differential output limits at 175 to 252 mV (`out_limit_mv` and `out_limit_reverse_mv`, D, extracted) | Differential output to the next gain stage |
 | `ibias` | in | 20 uA into the pin | Bias reference for every block |
 | `d0` to `d5` | in | CMOS, 0 or vdd | Trim DAC code from the FSM, `d5` most significant |
 | `cmp_clk` | in | CMOS | Comparator clock, the StrongARM fires on the rising edge |
@@ -150,9 +150,9 @@ The `transfer` bench of run D sweeps a DC photocurrent from -300 to +300 uA with
 | Output change there (mV) | 135.0 | 152.0 | 158.6 | 114.9 | 118.8 |
 | Input at 1 dB compression, negative (uA) | 39.9 | 32.2 | 39.6 | 41.7 | 51.3 |
 
-All figures are from run D (extracted). The lowest compression input is 33.2 uA at ss_cold, where the transimpedance is highest. The output limits at 175 mV (ff_cold) to 252 mV (ss_hot) either way, so the 100 uA pp of the eye bench drives the front end well into limiting. The eye row is met regardless, with the settled swing at 174 to 246 mV. Above 1 dB compression the front end works as a limiting stage, and a linear reading of its output (for a received signal strength, for example) must stay below about 33 uA of photocurrent.
+All figures are from run D (extracted). The lowest compression input is 33.2 uA at ss_cold, where the transimpedance is highest. The output limits at 175 mV (ff_cold) to 252 mV (ss_hot) either way (`out_limit_mv`, `out_limit_reverse_mv`), so the 100 uA pp of the eye bench drives the front end well into limiting. The eye row is met regardless, with the settled swing at 174 to 246 mV (`eye_swing_mv`, S). Above 1 dB compression the front end works as a limiting stage, and a linear reading of its output (for a received signal strength, for example) must stay below about 33 uA of photocurrent.
 
-The input node itself holds up to far larger currents. `in_sig` moves by at most 41 mV from its dark level up to 150 uA (run D), and rises by more than 0.1 V only above 179 uA (ss_cold) to 194 uA (ff_hot). There the photocurrent reaches M1's dark current and M1 turns off. The part of the plot beyond that is outside the photodiode's operating range.
+The input node itself holds up to far larger currents. `in_sig` moves by at most 41 mV from its dark level up to 150 uA (`in_sig_shift_150ua_mv`, D), and rises by more than 0.1 V only above 178 uA (ss_cold) to 193 uA (ff_hot) (`in_sig_rise_100mv_ua`, D). There the photocurrent reaches M1's dark current and M1 turns off. The part of the plot beyond that is outside the photodiode's operating range.
 
 ![DC transfer at the five corners, with the 1 dB points](img/datasheet_transfer.png)
 
