@@ -9,20 +9,14 @@ XBIAS ibias vbn vbs vbp vdd 0 bias
 
 * PHOTODIODE MODEL (current source, 0.5 pF, 20 ohm)
 IPD 0 pd dc 0 ac 1
-CPD pd 0 0.5p
+CPD pd vdd 0.5p
 RPD pd in_sig 20
 
-XCORE in_sig in_rep out_sig out_rep vbs vdd 0 rgc_core
+XCORE in_sig in_rep out_sig out_rep vbs vdd vdd 0 rgc_core
 
-* TRIM DAC AT MID-CODE, CALIBRATION OFF
-VD0 d0 0 0
-VD1 d1 0 0
-VD2 d2 0 0
-VD3 d3 0 0
-VD4 d4 0 0
-VD5 d5 0 {vdd}
-VCAL cal 0 0
-XDAC d0 d1 d2 d3 d4 d5 cal in_sig in_rep vbp vdd 0 dac
+* TRIM DAC AT ZERO TRIM, CALIBRATION OFF
+.include benches/include/midcode.sp
+XDAC d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine test in_sig in_rep vbp vdd 0 dac
 
 * GAIN STAGE, LOADED BY THE NEXT STAGE ON ITS OWN SUPPLY
 XGAIN out_sig out_rep outp outn vbn vdd 0 gain_stage

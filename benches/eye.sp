@@ -9,6 +9,7 @@ Runeye PRBS7 eye at 300 Mb/s, 100 uA peak to peak, after power-up calibration
 * the digital supply of the FSM side stays up
 .param t_ramp = 200n
 .param t_release = {t_ramp}
+.param t_hold = 1
 
 VDD vdd 0 pwl(0 0 {t_ramp} {vdd})
 IREF vdd ibias pwl(0 0 {t_ramp} 20u)
@@ -16,7 +17,7 @@ VDIG vdig 0 {vdd}
 
 .control
 save v(vdd) v(outp) v(outn) v(done) v(in_sig) v(xdut.xcore.gate_sig) v(xload.tail)
-tran 10p 2.5u 0 100p
+tran 10p 2.7u 0 100p
 let vdiff = v(outp) - v(outn)
 let rb_drop = v(vdd) - v(xdut.xcore.gate_sig)
 let out_cm = 0.5 * (v(outp) + v(outn))

@@ -13,7 +13,7 @@ from runeye_meas import prbs7
 from runeye_meas.eye import nrz_points
 
 BIT = 1 / 300e6
-START = 1.6e-6       # after calibration is done
+START = 1.8e-6       # after calibration is done (1.725 us)
 EDGE = 100e-12
 LOW, HIGH = 0.0, 100e-6
 BITS = 254           # two PRBS7 patterns

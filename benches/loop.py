@@ -45,10 +45,10 @@ def deck(side, netlist_path, header_path, core_open):
 VDD vdd 0 {{vdd}}
 IREF vdd ibias 20u
 XBIAS ibias vbn vbs vbp vdd 0 bias
-XCORE in_sig in_rep out_sig out_rep vbs vdd 0 drv_sig m1g_sig drv_rep m1g_rep rgc_core_open
+XCORE in_sig in_rep out_sig out_rep vbs vdd vdd 0 drv_sig m1g_sig drv_rep m1g_rep rgc_core_open
 XGAIN out_sig out_rep outp outn vbn vdd 0 gain_stage
-XDAC 0 0 0 0 0 vdd 0 in_sig in_rep vbp vdd 0 dac
-CPD pd 0 0.5p
+XDAC 0 0 0 0 0 vdd vdd vdd 0 0 0 0 in_sig in_rep vbp vdd 0 dac
+CPD pd vdd 0.5p
 RPD pd in_sig 20
 
 * TIAN PROBE: series source from the booster drain to the M1 gate, current into the gate side

@@ -5,39 +5,69 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from runeye_meas import MeasurementError, cycles_between, read_wrdata, rising_edges, window_mean
+from runeye_meas.landing import fine_step, landing_steps, values_before
 from runeye_meas.waveform import OPERATING_POINTS, print_figure, print_operating_points
 
 IDLE_DELAY = 100e-9   # after done, for the preamp to drop out and the code to settle
 IDLE_WINDOW = 300e-9
-UNTRIMMED_WINDOW = (0.6e-6, 0.9e-6)   # first power-up, held in reset at mid-code
+T_HOLD = 2.15e-6      # reset asserted again, as in the deck
+UNTRIMMED_WINDOW = (T_HOLD + 150e-9, T_HOLD + 290e-9)
+STROBES = 9           # six coarse and three fine comparisons
+STROBE_LEAD = 1e-9    # the output is read this long before each strobe
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
-names = ["vdiff", "clk", "rst", "done", "idd"] + OPERATING_POINTS + ["d0", "d1", "d2", "d3", "d4", "d5"]
+names = (["vdiff", "clk", "rst", "done", "idd"] + OPERATING_POINTS + ["cmp_clk"]
+         + [f"d{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(3)])
 data = read_wrdata(run / "calibration.dat", names)
 t = data["x"]
 
 cycles = cycles_between(t, data["clk"], data["rst"], data["done"], vdd / 2)
 done_at = rising_edges(t, data["done"], vdd / 2)[0]
 start, stop = done_at + IDLE_DELAY, done_at + IDLE_DELAY + IDLE_WINDOW
+if stop > T_HOLD:
+    raise MeasurementError(f"done at {done_at * 1e6:.3f} us leaves no idle window before reset")
 
 
-def idle(name):
-    return window_mean(t, data[name], start, stop)
-
-
-code = 0
-for bit in range(6):
-    level = idle(f"d{bit}")
+def logic_level(name, at):
+    level = float(values_before(t, data[name], [at], 0.0)[0])
     if 0.2 * vdd < level < 0.8 * vdd:
-        raise MeasurementError(f"code bit d{bit} sits at {level:.2f} V in the idle window")
-    code |= (level > vdd / 2) << bit
+        raise MeasurementError(f"{name} sits at {level:.2f} V at {at * 1e6:.3f} us")
+    return int(level > vdd / 2)
 
+
+def code_at(at):
+    coarse = sum(logic_level(f"d{bit}", at) << bit for bit in range(6))
+    fine = sum(logic_level(f"f{bit}", at) << bit for bit in range(3))
+    return coarse, fine
+
+
+middle = 0.5 * (start + stop)
+coarse, fine = code_at(middle)
+trimmed = window_mean(t, data["vdiff"], start, stop)
+untrimmed = window_mean(t, data["vdiff"], *UNTRIMMED_WINDOW)
 
 print_figure("cal_cycles", cycles)
-print_figure("cal_code", code)
-print_figure("offset_mv", abs(idle("vdiff")), 1e3)
-print_figure("residual_mv", idle("vdiff"), 1e3)
-print_figure("offset_raw_mv", abs(window_mean(t, data["vdiff"], *UNTRIMMED_WINDOW)), 1e3)
-print_figure("idd_ma", idle("idd"), 1e3)
+print_figure("cal_code", coarse)
+print_figure("cal_fine", fine)
+print_figure("offset_mv", abs(trimmed), 1e3)
+print_figure("residual_mv", trimmed, 1e3)
+print_figure("offset_raw_mv", abs(untrimmed), 1e3)
+print_figure("idd_ma", window_mean(t, data["idd"], start, stop), 1e3)
+
+# LANDING, nominal devices only
+# The fine search's three trials give the fine step at this corner, and the untrimmed
+# offset in fine steps gives the code that the search should end on. With mismatch the
+# coarse steps differ from four fine steps, so no expected code is claimed there.
+if not os.environ.get("SIGNOFF_SEED"):
+    strobes = rising_edges(t, data["cmp_clk"], vdd / 2)
+    strobes = strobes[strobes < done_at]
+    if len(strobes) != STROBES:
+        raise MeasurementError(f"{len(strobes)} comparator strobes before done, {STROBES} expected")
+    fine_trials = strobes[-3:]
+    codes = [code_at(at - STROBE_LEAD)[1] for at in fine_trials]
+    step = fine_step(codes, values_before(t, data["vdiff"], fine_trials, STROBE_LEAD))
+    print_figure("fine_step_mv", step, 1e3)
+    print_figure("landing_steps", landing_steps(coarse, fine, untrimmed, step))
+
 print_operating_points(data, start, stop)

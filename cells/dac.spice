@@ -1,4 +1,4 @@
-.subckt dac d0 d1 d2 d3 d4 d5 cal iout_sig iout_rep vbp vdd vss
+.subckt dac d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine test iout_sig iout_rep vbp vdd vss
 
 * UNIT CURRENT SOURCES
 * w=1 l=4 at 1 uA, overdrive about 0.3 V for low noise current, long for matching
@@ -73,8 +73,31 @@ xunit5_30 sum5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xunit5_31 sum5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * always-on unit, replica side
 xunit_rep iout_rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half-step unit, replica side while cal is high, else dumped
-xunit_half sum_half vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* coarse rounding unit, replica side while round_coarse is high, else dumped
+xunit_round_coarse sum_rc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FINE UNITS
+* w=1 l=16 at 0.25 uA, the coarse units' overdrive with four times the length
+* fine bit 0, 1 unit
+xfine0_0 fsum0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fine bit 1, 2 units
+xfine1_0 fsum1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine1_1 fsum1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fine bit 2, 4 units
+xfine2_0 fsum2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine2_1 fsum2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine2_2 fsum2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine2_3 fsum2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* always-on fine unit, signal side, so that fine code 3 adds nothing
+xfine_sig iout_sig vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fine rounding unit, replica side while round_fine is high, else dumped
+xfine_round sum_rf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* test units, 1.25 uA into the signal side while test is high, else dumped
+xtest_0 sum_test vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtest_1 sum_test vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtest_2 sum_test vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtest_3 sum_test vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtest_4 sum_test vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STEERING SWITCHES
 * The switches are LVT because a standard pfet with its body at vdd needs its source
@@ -92,8 +115,18 @@ xsw_sig4 iout_sig gate_sig4 sum4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0
 xsw_rep4 iout_rep gate_rep4 sum4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_sig5 iout_sig gate_sig5 sum5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; 32 uA
 xsw_rep5 iout_rep gate_rep5 sum5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw_half_rep iout_rep gate_half_rep sum_half vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 1 uA
-xsw_half_dump vss gate_half_dump sum_half vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_rc_rep iout_rep gate_rc_rep sum_rc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 1 uA
+xsw_rc_dump vss gate_rc_dump sum_rc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_fsig0 iout_sig gate_fsig0 fsum0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 0.25 uA
+xsw_frep0 iout_rep gate_frep0 fsum0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_fsig1 iout_sig gate_fsig1 fsum1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 0.5 uA
+xsw_frep1 iout_rep gate_frep1 fsum1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_fsig2 iout_sig gate_fsig2 fsum2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 1 uA
+xsw_frep2 iout_rep gate_frep2 fsum2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_rf_rep iout_rep gate_rf_rep sum_rf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 0.25 uA
+xsw_rf_dump vss gate_rf_dump sum_rf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw_test_sig iout_sig gate_test_sig sum_test vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; 1.25 uA
+xsw_test_dump vss gate_test_dump sum_test vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SWITCH DRIVERS
 * minimum inverters, two per bit, every gate load is under 10 fF
@@ -121,10 +154,30 @@ xinv_sig_n5 gate_sig5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xinv_sig_p5 gate_sig5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_rep_n5 gate_rep5 gate_sig5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_rep_p5 gate_rep5 gate_sig5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinv_half_rep_n gate_half_rep cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_half_rep_p gate_half_rep cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinv_half_dump_n gate_half_dump gate_half_rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_half_dump_p gate_half_dump gate_half_rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_rc_rep_n gate_rc_rep round_coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_rc_rep_p gate_rc_rep round_coarse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_rc_dump_n gate_rc_dump gate_rc_rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_rc_dump_p gate_rc_dump gate_rc_rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_fsig0_n gate_fsig0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_fsig0_p gate_fsig0 f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_frep0_n gate_frep0 gate_fsig0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_frep0_p gate_frep0 gate_fsig0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_fsig1_n gate_fsig1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_fsig1_p gate_fsig1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_frep1_n gate_frep1 gate_fsig1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_frep1_p gate_frep1 gate_fsig1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_fsig2_n gate_fsig2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_fsig2_p gate_fsig2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_frep2_n gate_frep2 gate_fsig2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_frep2_p gate_frep2 gate_fsig2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_rf_rep_n gate_rf_rep round_fine vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_rf_rep_p gate_rf_rep round_fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_rf_dump_n gate_rf_dump gate_rf_rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_rf_dump_p gate_rf_dump gate_rf_rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_test_sig_n gate_test_sig test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_test_sig_p gate_test_sig test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_test_dump_n gate_test_dump gate_test_sig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_test_dump_p gate_test_dump gate_test_sig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ESTIMATED WIRE LOADS
 cw_sig iout_sig vss 10f
@@ -136,6 +189,11 @@ cw_sum2 sum2 vss 3f
 cw_sum3 sum3 vss 5f
 cw_sum4 sum4 vss 8f
 cw_sum5 sum5 vss 14f
-cw_sum_half sum_half vss 1f
+cw_sum_rc sum_rc vss 1f
+cw_fsum0 fsum0 vss 1f
+cw_fsum1 fsum1 vss 1f
+cw_fsum2 fsum2 vss 2f
+cw_sum_rf sum_rf vss 1f
+cw_sum_test sum_test vss 2f
 
 .ends dac

@@ -1,4 +1,4 @@
-.subckt rgc_core in_sig in_rep out_sig out_rep vbs vdd vss
+.subckt rgc_core in_sig in_rep out_sig out_rep vbs pd_return vdd vss
 
 * SIGNAL SIDE
 XM1S out_sig gate_sig in_sig vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3    ; low-threshold and wide, RB + RSB + VgsB + Vgs1 must fit in 1.65 V at ss_cold
@@ -25,5 +25,5 @@ XRDR2 rd_mid_rep out_rep vss sky130_fd_pr__res_high_po w=2.85 l=9.16
 XMSR in_rep vbs sink_rep vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 XRSSR1 sink_rep rss_mid_rep vss sky130_fd_pr__res_high_po w=2.85 l=5.32
 XRSSR2 rss_mid_rep vss vss sky130_fd_pr__res_high_po w=2.85 l=5.32
-XCDUM in_rep vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5                                          ; photodiode dummy, 0.5 pF
+XCDUM in_rep pd_return sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5                                    ; photodiode dummy, 0.5 pF, returned where the photodiode is
 .ends rgc_core

@@ -3,20 +3,25 @@
 // vlnggen maps the ports by declaration order, and d_cosim sends each vector
 // most significant bit first. The instance lists are therefore
 //   inputs  [cmp rst_n clk]
-//   outputs [done cmp_en cmp_clk code5 code4 code3 code2 code1 code0]
+//   outputs [done cmp_en cmp_clk test round_fine round_coarse fine2 fine1 fine0
+//            code5 code4 code3 code2 code1 code0]
 module cal_fsm_cosim (
-    input  [2:0] din,   // {cmp, rst_n, clk}
-    output [8:0] dout   // {done, cmp_en, cmp_clk, code[5:0]}
+    input  [2:0]  din,   // {cmp, rst_n, clk}
+    output [14:0] dout   // {done, cmp_en, cmp_clk, test, round_fine, round_coarse, fine[2:0], code[5:0]}
 );
 
     cal_fsm fsm (
-        .clk     (din[0]),
-        .rst_n   (din[1]),
-        .cmp     (din[2]),
-        .code    (dout[5:0]),
-        .cmp_clk (dout[6]),
-        .cmp_en  (dout[7]),
-        .done    (dout[8])
+        .clk          (din[0]),
+        .rst_n        (din[1]),
+        .cmp          (din[2]),
+        .code         (dout[5:0]),
+        .fine         (dout[8:6]),
+        .round_coarse (dout[9]),
+        .round_fine   (dout[10]),
+        .test         (dout[11]),
+        .cmp_clk      (dout[12]),
+        .cmp_en       (dout[13]),
+        .done         (dout[14])
     );
 
 endmodule

@@ -1,11 +1,13 @@
 * Front end with its photodiode and its load, shared by the benches.
 * The load is the next gain stage with its own bias, on its own supply source vload,
-* so that vdd's current counts the front end alone.
+* so that vdd's current counts the front end alone. The photodiode's cathode and the
+* replica dummy's bottom plate both return to vdd.
 
-XDUT in_sig outp outn ibias d0 d1 d2 d3 d4 d5 cmp_clk cmp_en cmp_out vdd 0 runeye
+XDUT in_sig outp outn ibias d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine test
++ cmp_clk cmp_en cmp_out vdd vdd 0 runeye
 
-* PHOTODIODE MODEL (current source, 0.5 pF, 20 ohm)
-CPD pd 0 0.5p
+* PHOTODIODE MODEL (current source, 0.5 pF to its return, 20 ohm)
+CPD pd vdd 0.5p
 RPD pd in_sig 20
 
 * NEXT STAGE

@@ -7,7 +7,9 @@ VCLKSRC clk_src 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
 RCLK clk_src clk_pad 50
 CCLK clk_pad 0 20f
 XCLKBUF clk_pad 0 0 vdig vdig clk_buf sky130_fd_sc_hd__buf_2
-VRSTSRC rst_src 0 pwl(0 0 {t_release} 0 {t_release + 0.2n} {vdd})
+* Reset is released at t_release and asserted again at t_hold, past the run where a bench
+* does not need it.
+VRSTSRC rst_src 0 pwl(0 0 {t_release} 0 {t_release + 0.2n} {vdd} {t_hold} {vdd} {t_hold + 0.2n} 0)
 RRST rst_src rst_pad 50
 CRST rst_pad 0 20f
 XRSTBUF rst_pad 0 0 vdig vdig rst_buf sky130_fd_sc_hd__buf_2
@@ -15,9 +17,10 @@ XCMPBUF cmp_out 0 0 vdig vdig cmp_buf sky130_fd_sc_hd__buf_1
 
 * FSM
 ATODIG [cmp_buf rst_buf clk_buf] [cmp_dig rst_dig clk_dig] to_digital
-AFSM [cmp_dig rst_dig clk_dig] [done_dig en_dig cclk_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig] fsm
-ATOANA [done_dig en_dig cclk_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig]
-+ [done en_drv cclk_drv c5_drv c4_drv c3_drv c2_drv c1_drv c0_drv] to_analog
+AFSM [cmp_dig rst_dig clk_dig]
++ [done_dig en_dig cclk_dig test_dig rf_dig rc_dig f2_dig f1_dig f0_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig] fsm
+ATOANA [done_dig en_dig cclk_dig test_dig rf_dig rc_dig f2_dig f1_dig f0_dig c5_dig c4_dig c3_dig c2_dig c1_dig c0_dig]
++ [done en_drv cclk_drv test_drv rf_drv rc_drv f2_drv f1_drv f0_drv c5_drv c4_drv c3_drv c2_drv c1_drv c0_drv] to_analog
 .model fsm d_cosim simulation="$ROOT/build/rtl/cal_fsm_cosim.so" delay=100p
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
@@ -31,3 +34,9 @@ XBD3 c3_drv 0 0 vdig vdig d3 sky130_fd_sc_hd__buf_2
 XBD2 c2_drv 0 0 vdig vdig d2 sky130_fd_sc_hd__buf_2
 XBD1 c1_drv 0 0 vdig vdig d1 sky130_fd_sc_hd__buf_2
 XBD0 c0_drv 0 0 vdig vdig d0 sky130_fd_sc_hd__buf_2
+XBF2 f2_drv 0 0 vdig vdig f2 sky130_fd_sc_hd__buf_2
+XBF1 f1_drv 0 0 vdig vdig f1 sky130_fd_sc_hd__buf_2
+XBF0 f0_drv 0 0 vdig vdig f0 sky130_fd_sc_hd__buf_2
+XBRC rc_drv 0 0 vdig vdig round_coarse sky130_fd_sc_hd__buf_2
+XBRF rf_drv 0 0 vdig vdig round_fine sky130_fd_sc_hd__buf_2
+XBTEST test_drv 0 0 vdig vdig test sky130_fd_sc_hd__buf_2

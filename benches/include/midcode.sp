@@ -1,9 +1,16 @@
-* Static mid-code with calibration off, as after power-up calibration of a matched circuit
+* Static zero trim (coarse 32, fine 3) with calibration off, as after power-up calibration
+* of a matched circuit
 VD0 d0 0 0
 VD1 d1 0 0
 VD2 d2 0 0
 VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 {vdd}
+VF0 f0 0 {vdd}
+VF1 f1 0 {vdd}
+VF2 f2 0 0
+VRC round_coarse 0 0
+VRF round_fine 0 0
+VTEST test 0 0
 VCLK cmp_clk 0 0
 VEN cmp_en 0 0
