@@ -84,11 +84,11 @@ CROSSINGS := benches/crossings.toml
 
 blocks: setup
 	mkdir -p build/blocks
-	signoff sim $(BLOCKS) comparator dac core_op -j 3 --out build/blocks/nominal > build/blocks/nominal.log 2>&1 \
+	signoff sim $(BLOCKS) comparator dac core_op -j 2 --out build/blocks/nominal > build/blocks/nominal.log 2>&1 \
 	  || { cat build/blocks/nominal.log; exit 1; }
-	signoff sim $(BLOCKS) comparator --corner tt,ss_cold --samples 40 -j 3 --out build/blocks/comparator \
+	signoff sim $(BLOCKS) comparator --corner tt,ss_cold --samples 40 -j 2 --out build/blocks/comparator \
 	  > build/blocks/comparator.log 2>&1 || { cat build/blocks/comparator.log; exit 1; }
-	signoff sim $(BLOCKS) dac --corner tt,ss_cold --samples 20 -j 3 --out build/blocks/dac \
+	signoff sim $(BLOCKS) dac --corner tt,ss_cold --samples 20 -j 2 --out build/blocks/dac \
 	  > build/blocks/dac.log 2>&1 || { cat build/blocks/dac.log; exit 1; }
 	for corner in tt ss_cold; do \
 	  $(PYTHON) benches/blocks/summarize.py build/blocks/comparator/spec/comparator $$corner --least 40 || exit 1; \
@@ -168,3 +168,15 @@ datasheet: setup layout
 	cat build/datasheet/run.log
 	$(PYTHON) doc/plot_datasheet.py build/signoff/runeye --datasheet build/datasheet/sim --out doc/img
 	$(PYTHON) doc/device_area.py
+
+# SUPPLY REJECTION: vdd and pd_return to the differential output at the five corners, then
+# fixed-seed mismatch samples at tt, with the drawn core extracted
+.PHONY: psrr
+
+psrr: layout
+	mkdir -p build/psrr
+	signoff sim $(DATASHEET) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/psrr/corners \
+	  > build/psrr/corners.log 2>&1 || { cat build/psrr/corners.log; exit 1; }
+	signoff sim $(DATASHEET) psrr --corner tt --samples 10 -j 2 --out build/psrr/mismatch \
+	  > build/psrr/mismatch.log 2>&1 || { cat build/psrr/mismatch.log; exit 1; }
+	cat build/psrr/corners.log build/psrr/mismatch.log

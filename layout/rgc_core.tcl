@@ -96,7 +96,7 @@ proc xs_of {net y} {
 # and the MIM dummy below them. RD sits next to M1 to keep out_* short, and RSS goes
 # to the top, where only the sink spines have to reach it. Every row is centred on
 # x = 0. Signal nets reach their vertical m3 spines on the left, replica nets the
-# mirrored ones on the right.
+# mirrored ones on the right, and a vss shield runs outside each group of spines.
 
 # The ring leaves 0.55 um from the end poly of the 2.85 um resistor rows to the tap,
 # where poly.9 asks for 0.48 um.
@@ -114,7 +114,7 @@ set rss_y 60.02
 set mos_pitch 1.0
 set ms_pitch 1.85
 
-set spine_slot {gate 0 boost 1 out 2 sink 3 in 4}   ;# counted outwards from the ring
+set spine_slot {gate 0 boost 1 out 2 sink 3 in 4 shield 5}   ;# counted outwards from the ring
 proc spine_x {base side} {
     global spine_slot ring_outer
     set x [expr {$ring_outer + 0.7 + 0.8 * [dict get $spine_slot $base]}]
@@ -204,6 +204,10 @@ rect m1 -$vbs_x [expr {$ms_y + 5.005}] $vbs_x [expr {$ms_y + 5.235}]
 # Each segment is {length low_net high_net}. Its end pads span y -+ (l/2 - inner)
 # to y -+ (l/2 + outer), as the generator draws them for that width, and a vss end
 # runs straight to the next tap bar. The pitch keeps 0.48 um between the bodies.
+# Every row reads S R S R from the left, so that each replica segment is the mirror
+# image of its signal twin and the vdd and vss ends of both sides sit at the same
+# distance from the centre. A row cannot be both mirrored and common-centroid: the
+# two sides' centroids lie one pitch apart.
 set narrow {generator sky130_fd_pr__res_high_po_1p41 width 1.41 pitch 1.89 inner 0.055 outer 2.05}
 set wide {generator sky130_fd_pr__res_high_po_2p85 width 2.85 pitch 3.33 inner 0.025 outer 2.02}
 
@@ -243,19 +247,19 @@ set rss 5.32
 set rb 5.3
 res_row r $wide $rd_y [list [list $rd vss vss] \
     [list $rd out_sig rd_mid_sig] [list $rd vdd rd_mid_rep] \
-    [list $rd out_rep rd_mid_rep] [list $rd vdd rd_mid_sig] [list $rd vss vss]] \
+    [list $rd vdd rd_mid_sig] [list $rd out_rep rd_mid_rep] [list $rd vss vss]] \
     $rd_low_tracks $rd_high_tracks
 
 res_row ss $wide $rss_y [list [list $rss vss vss] \
     [list $rss sink_sig rss_mid_sig] [list $rss vss rss_mid_rep] \
-    [list $rss sink_rep rss_mid_rep] [list $rss vss rss_mid_sig] [list $rss vss vss]] \
+    [list $rss vss rss_mid_sig] [list $rss sink_rep rss_mid_rep] [list $rss vss vss]] \
     $rss_low_tracks $rss_high_tracks
 
 res_row b $narrow $rb_y [list [list $rb vss vss] \
     [list $rb gate_sig rb_mid_sig] [list $rb vdd rb_mid_rep] \
     [list $rb vss boost_sig] [list $rb vss boost_rep] \
-    [list $rb vss boost_rep] [list $rb vss boost_sig] \
-    [list $rb gate_rep rb_mid_rep] [list $rb vdd rb_mid_sig] [list $rb vss vss]] \
+    [list $rb vss boost_sig] [list $rb vss boost_rep] \
+    [list $rb vdd rb_mid_sig] [list $rb gate_rep rb_mid_rep] [list $rb vss vss]] \
     $rb_low_tracks $rb_high_tracks
 
 # TRACKS AND SPINES
@@ -347,11 +351,26 @@ device cdum sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y 1 {w 15.5 l 15.5}
 via3 $in_rep_x 0.25
 rect m4 [expr {$in_rep_x - 0.7}] [expr {$mim_y + 6.8}] [expr {$in_rep_x + 0.2}] 0.45
 
-# bottom plate to the lowest tap bar
-rect m3 -0.3 [expr {$mim_y + 7.9}] 0.3 0.5
-rect m2 -0.3 0.1 0.3 0.5
-via2 0 0.3
-via1 0 0.3
+# The bottom plate leaves on a metal3 tab at x = 0 under the dummy, away from every
+# spine, so pd_return couples to neither side's wiring.
+set pd_return_bottom [expr {$mim_y - 7.95 - 1.0}]
+rect m3 -0.3 $pd_return_bottom 0.3 [expr {$mim_y - 7.9}]
+
+# SHIELDS
+# One vss track outside each group of spines, over their whole height, tied to the
+# ring at every tap bar.
+set shield_x [spine_x shield rep]
+foreach sign {-1 1} {
+    set x [expr {$sign * $shield_x}]
+    rect m3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] $top
+    foreach bar $bar_y {
+        set y [expr {$bar + $bar_height / 2.0}]
+        set ring_x [expr {$sign * ($ring_inner + $ring_outer) / 2.0}]
+        via1 $ring_x $y
+        track $ring_x [expr {$x + $sign * 0.25}] $y
+        via2 $x $y
+    }
+}
 
 # PORTS AND NET LABELS
 proc pin {name layer x0 y0 x1 y1 index} {
@@ -370,8 +389,9 @@ spine_pin in_rep in rep 2.0 2
 spine_pin out_sig out sig 25.0 3
 spine_pin out_rep out rep 25.0 4
 pin vbs m1 -1.0 [expr {$ms_y + 5.005}] 1.0 [expr {$ms_y + 5.235}] 5
-pin vdd m3 -0.2 36.0 0.2 36.4 6
-pin vss m1 [expr {-$ring_outer + 0.1}] 0.1 [expr {-$ring_inner - 0.1}] 0.5 7
+pin pd_return m3 -0.3 $pd_return_bottom 0.3 [expr {$pd_return_bottom + 0.4}] 6
+pin vdd m3 -0.2 36.0 0.2 36.4 7
+pin vss m1 [expr {-$ring_outer + 0.1}] 0.1 [expr {-$ring_inner - 0.1}] 0.5 8
 
 # Inner nets are labelled too, so that benches can probe them under a layout fault.
 foreach base {gate boost sink} {

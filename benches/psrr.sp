@@ -1,0 +1,49 @@
+Runeye rejection of vdd and pd_return at the differential output, zero trim, calibration off
+.include cells/runeye.spice
+.include benches/include/midcode.sp
+
+* The photodiode's return and the replica dummy's bottom plate share pd_return, which
+* has its own source so that vdd and pd_return can be driven one at a time.
+VDD vdd 0 dc {vdd} ac 1
+VPDR pd_return 0 dc {vdd} ac 0
+IREF vdd ibias 20u
+IPD 0 pd dc 0 ac 0
+
+XDUT in_sig outp outn ibias d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine test
++ cmp_clk cmp_en cmp_out pd_return vdd 0 runeye
+
+* PHOTODIODE MODEL (current source, 0.5 pF to its return, 20 ohm)
+CPD pd pd_return 0.5p
+RPD pd in_sig 20
+
+* NEXT STAGE, on its own quiet supply
+VLOAD vload 0 {vdd}
+ILOADREF vload load_ibias 20u
+XLOADBIAS load_ibias load_vbn load_vbs load_vbp vload 0 bias
+XLOAD outp outn load_outp load_outn load_vbn vload 0 gain_stage
+
+.control
+op
+let out_cm_v = 0.5 * (v(outp) + v(outn))
+echo "out_cm_v = $&out_cm_v"
+
+* FROM VDD
+ac dec 20 1e5 1e9
+let from_vdd = mag(v(outp) - v(outn))
+wrdata psrr_vdd.dat from_vdd
+
+* FROM PD_RETURN
+alter @vdd[acmag] = 0
+alter @vpdr[acmag] = 1
+ac dec 20 1e5 1e9
+let from_pd_return = mag(v(outp) - v(outn))
+wrdata psrr_pd_return.dat from_pd_return
+
+* TRANSIMPEDANCE
+alter @vpdr[acmag] = 0
+alter @ipd[acmag] = 1
+ac dec 20 1e5 1e9
+let zt = mag(v(outp) - v(outn))
+wrdata psrr_zt.dat zt
+.endc
+.end
