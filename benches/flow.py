@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "cal_fsm" / "config.mk"
 DESIGN = "sky130hd/cal_fsm/base"
 CORNERS = ("slow", "fast")
-NUM_CORES = 3
+NUM_CORES = 2
 TIMEOUT_S = 1800
 
 

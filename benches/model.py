@@ -12,11 +12,12 @@ sys.path.insert(0, str(ROOT))
 from runeye_meas import MeasurementError, bandwidth, gain_at, read_wrdata
 from runeye_meas.fit import (
     error_pct,
-    fit_code_sweep,
     fit_noise,
     fit_pole_pair,
+    fit_trim_sweep,
     photodiode_divider,
     pole_frequencies,
+    read_trim_sweep,
 )
 from runeye_meas.receiver import integrated_noise
 from runeye_meas.waveform import print_figure
@@ -25,15 +26,17 @@ OSDI = ROOT / "build" / "model" / "runeye_fe.osdi"
 CPD = 0.5e-12
 RPD = 20.0
 CODES = [0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
+FINE_CODES = range(8)
+MID_CODE = 32
+FINE_ZERO = 3
 NOISE_STOP = 250e6
 FIT_SPAN = 1.5   # pole fit up to this multiple of the transistors' bandwidth
 
-SWEEP_LINE = re.compile(r"^sweep (\d+) ([01]) (\S+)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # MODEL STIMULUS
 # The photodiode and the next stage are those of benches/include/frontend.sp.
-MODEL_FRONTEND = f"""N1 in_sig outp outn d0 d1 d2 d3 d4 d5 cmp_en 0 fe
+MODEL_FRONTEND = f"""N1 in_sig outp outn d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine 0 fe
 CPD pd 0 {CPD}
 RPD pd in_sig {RPD}
 VLOAD vload 0 {{vdd}}
@@ -43,18 +46,27 @@ XLOAD outp outn load_outp load_outn load_vbn vload 0 gain_stage
 """
 
 
+# Coarse codes with the rounding units off, fine codes at coarse 32, then each rounding unit alone.
+SWEEP = ([(code, FINE_ZERO, 0, 0) for code in CODES]
+         + [(MID_CODE, fine, 0, 0) for fine in FINE_CODES]
+         + [(MID_CODE, FINE_ZERO, 1, 0), (MID_CODE, FINE_ZERO, 0, 1)])
+
+
 def code_sources(vdd):
-    lines = [f"VD{bit} d{bit} 0 {vdd if bit == 5 else 0}" for bit in range(6)]
-    return "\n".join(lines + ["VCLK cmp_clk 0 0", "VEN cmp_en 0 0"])
+    lines = [f"VD{bit} d{bit} 0 {vdd if MID_CODE >> bit & 1 else 0}" for bit in range(6)]
+    lines += [f"VF{bit} f{bit} 0 {vdd if FINE_ZERO >> bit & 1 else 0}" for bit in range(3)]
+    return "\n".join(lines + ["VRC round_coarse 0 0", "VRF round_fine 0 0", "VTEST test 0 0",
+                              "VCLK cmp_clk 0 0", "VEN cmp_en 0 0"])
 
 
 def sweep_commands(vdd):
     commands = []
-    for cal in (0, 1):
-        commands.append(f"alter VEN dc = {vdd * cal}")
-        for code in CODES:
-            commands += [f"alter VD{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
-            commands += ["op", "let offset = v(outp) - v(outn)", f'echo "sweep {code} {cal} $&offset"']
+    for code, fine, round_coarse, round_fine in SWEEP:
+        commands += [f"alter VD{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        commands += [f"alter VF{bit} dc = {vdd if fine >> bit & 1 else 0}" for bit in range(3)]
+        commands += [f"alter VRC dc = {vdd * round_coarse}", f"alter VRF dc = {vdd * round_fine}"]
+        commands += ["op", "let offset = v(outp) - v(outn)",
+                     f'echo "sweep {code} {fine} {round_coarse} {round_fine} $&offset"']
     return "\n".join(commands)
 
 
@@ -139,19 +151,14 @@ def run(directory, name, text):
         raise MeasurementError(f"ngspice failed on {deck} (see {name}.log)")
 
     figures = {}
-    sweep = []
     for line in result.stdout.splitlines():
-        text = line.strip()
-        match = SWEEP_LINE.match(text)
-        if match:
-            sweep.append((int(match.group(1)), int(match.group(2)), float(match.group(3))))
-            continue
-        match = FIGURE_LINE.match(text)
+        match = FIGURE_LINE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if len(sweep) != 2 * len(CODES):
-        raise MeasurementError(f"{name}: {len(sweep)} code sweep points where {2 * len(CODES)} were expected")
-    return figures, np.array(sweep)
+    sweep = read_trim_sweep(result.stdout)
+    if not np.array_equal(sweep[:, :4], np.array(SWEEP, dtype=float)):
+        raise MeasurementError(f"{name}: the code sweep read back ({len(sweep)} points) is not the one asked for")
+    return figures, sweep
 
 
 def main():
@@ -182,7 +189,7 @@ def main():
     core = response / photodiode_divider(freq, rin, CPD, RPD)
     poles = fit_pole_pair(freq, core, 1e6, FIT_SPAN * bw_transistors)
     noise_fit = fit_noise(noise["x"], noise["density"], CPD)
-    trim = fit_code_sweep(sweep[:, 0], sweep[:, 1], sweep[:, 2])
+    trim = fit_trim_sweep(sweep[:, 0], sweep[:, 1], sweep[:, 2], sweep[:, 3], sweep[:, 4])
     parameters = {
         "rin": rin,
         "vin": figures["in_sig_v"],
@@ -193,7 +200,9 @@ def main():
         "swing_limit": trim["swing_limit"],
         "offset_mid": trim["offset_mid"],
         "step": trim["step"],
-        "half_step": trim["half_step"],
+        "fine_step": trim["fine_step"],
+        "round_coarse_step": trim["round_coarse_step"],
+        "round_fine_step": trim["round_fine_step"],
         "logic_threshold": vdd / 2,
         "noise_white": noise_fit["white"],
         "flicker_corner": noise_fit["flicker_corner"],
@@ -208,8 +217,6 @@ def main():
     model_noise = read_wrdata(directory / "noise_model.dat", ["density"])
     model_ac = read_wrdata(directory / "ac_model.dat", ["zt"])
     bw_model = bandwidth(model_ac["x"], model_ac["zt"], reference=1e6)
-    if not np.array_equal(model_sweep[:, :2], sweep[:, :2]):
-        raise MeasurementError("model and transistors were swept over different codes")
 
     # FIGURES
     pole1, pole2 = pole_frequencies(poles["pole_freq"], poles["pole_q"])
@@ -230,9 +237,11 @@ def main():
     print_figure("in_rms_na", integrated_noise(model_noise["x"], model_noise["density"], model_noise["x"][0], NOISE_STOP), 1e9)
     print_figure("offset_mid_mv", trim["offset_mid"], 1e3)
     print_figure("step_mv", trim["step"], 1e3)
-    print_figure("half_step_mv", trim["half_step"], 1e3)
+    print_figure("fine_step_mv", trim["fine_step"], 1e3)
+    print_figure("round_coarse_step_mv", trim["round_coarse_step"], 1e3)
+    print_figure("round_fine_step_mv", trim["round_fine_step"], 1e3)
     print_figure("trim_fit_residual_mv", trim["worst_residual"], 1e3)
-    print_figure("trim_model_error_mv", np.max(np.abs(model_sweep[:, 2] - sweep[:, 2])), 1e3)
+    print_figure("trim_model_error_mv", np.max(np.abs(model_sweep[:, 4] - sweep[:, 4])), 1e3)
     print_figure("swing_limit_mv", trim["swing_limit"], 1e3)
     print_figure("out_cm_v", figures["out_cm_v"])
 

@@ -29,7 +29,7 @@ NOISE_STEP = 100e-12            # 5 GHz Nyquist, ten times the model's bandwidth
 NOISE_SEED = 7
 OUTPUT_STEP = 50e-12
 PARAMETERS = ["rin", "vin", "tz", "pole_freq", "pole_q", "out_cm", "swing_limit",
-              "offset_mid", "step", "half_step", "logic_threshold"]
+              "offset_mid", "step", "fine_step", "round_coarse_step", "round_fine_step", "logic_threshold"]
 
 
 def photocurrent(bits):
@@ -50,14 +50,18 @@ GNOISE 0 pd noise_v 0 1
 RNOISE noise_v 0 1meg"""
     return f"""Runeye model, long PRBS7 record
 .model fe runeye_fe {card}
-N1 in_sig outp outn d0 d1 d2 d3 d4 d5 cal 0 fe
+N1 in_sig outp outn d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine 0 fe
 VD0 d0 0 0
 VD1 d1 0 0
 VD2 d2 0 0
 VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 {vdd}
-VCAL cal 0 0
+VF0 f0 0 {vdd}
+VF1 f1 0 {vdd}
+VF2 f2 0 0
+VRC round_coarse 0 0
+VRF round_fine 0 0
 CPD pd 0 {CPD}
 RPD pd in_sig {RPD}
 {photocurrent(bits)}

@@ -3,11 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module runeye_fe(in_sig, outp, outn, d0, d1, d2, d3, d4, d5, cal, vss);
+module runeye_fe(in_sig, outp, outn, d0, d1, d2, d3, d4, d5, f0, f1, f2, round_coarse, round_fine, vss);
     inout in_sig, outp, outn;
-    input d0, d1, d2, d3, d4, d5, cal;
+    input d0, d1, d2, d3, d4, d5, f0, f1, f2, round_coarse, round_fine;
     inout vss;
-    electrical in_sig, outp, outn, d0, d1, d2, d3, d4, d5, cal, vss;
+    electrical in_sig, outp, outn, d0, d1, d2, d3, d4, d5, f0, f1, f2, round_coarse, round_fine, vss;
     electrical sense;                        // input after the series noise voltage
     electrical rate, out_diff;               // pole pair state: dy/dt and y
 
@@ -26,10 +26,12 @@ module runeye_fe(in_sig, outp, outn, d0, d1, d2, d3, d4, d5, cal, vss);
     parameter real swing_limit = 1 from (0:inf);       // differential compression, V
 
     // TRIM
-    parameter real offset_mid = 0;                     // differential output at code 32, V
-    parameter real step = 0;                           // output change per code step, V
-    parameter real half_step = 0;                      // output change from the half-step unit, V
-    parameter real logic_threshold = 0.9;              // code and cal inputs, V
+    parameter real offset_mid = 0;                     // differential output at coarse 32, fine 3, V
+    parameter real step = 0;                           // output change per coarse code, V
+    parameter real fine_step = 0;                      // output change per fine code, V
+    parameter real round_coarse_step = 0;              // output change from the coarse rounding unit, V
+    parameter real round_fine_step = 0;                // output change from the fine rounding unit, V
+    parameter real logic_threshold = 0.9;              // code and rounding inputs, V
     parameter real logic_width = 0.02 from (0:inf);    // smoothing of the code decode, V
 
     // INPUT-REFERRED NOISE
@@ -37,7 +39,7 @@ module runeye_fe(in_sig, outp, outn, d0, d1, d2, d3, d4, d5, cal, vss);
     parameter real flicker_corner = 0 from [0:inf);    // where flicker equals white, Hz
     parameter real noise_voltage = 0 from [0:inf);     // series white voltage density, V/sqrt(Hz)
 
-    real code, cal_on, drive, w0, tau_zero;
+    real code, fine, round_coarse_on, round_fine_on, drive, w0, tau_zero;
 
     analog function real level;
         input v, threshold, width;
@@ -53,7 +55,11 @@ module runeye_fe(in_sig, outp, outn, d0, d1, d2, d3, d4, d5, cal, vss);
              + 8 * level(V(d3, vss), logic_threshold, logic_width)
              + 16 * level(V(d4, vss), logic_threshold, logic_width)
              + 32 * level(V(d5, vss), logic_threshold, logic_width);
-        cal_on = level(V(cal, vss), logic_threshold, logic_width);
+        fine = level(V(f0, vss), logic_threshold, logic_width)
+             + 2 * level(V(f1, vss), logic_threshold, logic_width)
+             + 4 * level(V(f2, vss), logic_threshold, logic_width);
+        round_coarse_on = level(V(round_coarse, vss), logic_threshold, logic_width);
+        round_fine_on = level(V(round_fine, vss), logic_threshold, logic_width);
 
         // INPUT STAGE
         V(in_sig, sense) <+ white_noise(noise_voltage * noise_voltage, "voltage");
@@ -64,7 +70,8 @@ module runeye_fe(in_sig, outp, outn, d0, d1, d2, d3, d4, d5, cal, vss);
         // TRANSIMPEDANCE, ZERO AND TRIM OFFSET
         tau_zero = (zero_freq > 0) ? 1 / (`M_TWO_PI * zero_freq) : 0;
         drive = tz * (V(sense, vss) - vin) / rin + tau_zero * tz * ddt(V(sense, vss)) / rin
-              + offset_mid + step * (code - 32) + half_step * cal_on;
+              + offset_mid + step * (code - 32) + fine_step * (fine - 3)
+              + round_coarse_step * round_coarse_on + round_fine_step * round_fine_on;
 
         // POLE PAIR
         // y + y'/(w0 q) + y''/w0^2 = drive, with both states as node voltages on 1 S

@@ -20,16 +20,16 @@ module cal_fsm (
         FINISHED
     } state_t;
 
-    localparam logic [3:0] SETTLE_CYCLES = 4'd12;  // 600 ns at 20 MHz
+    localparam logic [3:0] SETTLE_CYCLES = 4'd12;    // 600 ns at 20 MHz
     localparam logic [5:0] MID_CODE      = 6'b100000;
-    localparam logic [2:0] FINE_ZERO     = 3'b011;  // no fine current until the fine search
+    localparam logic [2:0] FINE_ZERO     = 3'b011;   // the always-on fine unit makes 3 the zero
     localparam logic [2:0] FINE_FIRST    = 3'b100;
 
     state_t     state;
     logic [3:0] settle_count;
-    logic [5:0] trial;                             // one-hot, coarse bit under test
-    logic [2:0] fine_trial;                        // one-hot, fine bit under test
-    logic       in_fine;                           // fine search under way
+    logic [5:0] trial;                               // one-hot, coarse bit under test
+    logic [2:0] fine_trial;                          // one-hot, fine bit under test
+    logic       in_fine;                             // coarse code decided
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -42,9 +42,9 @@ module cal_fsm (
             fine         <= FINE_ZERO;
             round_coarse <= 1'b0;
             round_fine   <= 1'b0;
-            test         <= 1'b0;                  // held low: no loss-of-signal trim yet
+            test         <= 1'b0;                    // no loss-of-signal trim yet
             cmp_clk      <= 1'b0;
-            cmp_en       <= 1'b0;                  // preamp off while held in reset
+            cmp_en       <= 1'b0;                    // preamp off while held in reset
             done         <= 1'b0;
         end else begin
             case (state)
@@ -70,8 +70,10 @@ module cal_fsm (
                     if (!in_fine) begin
                         code  <= (cmp ? code & ~trial : code) | (trial >> 1);
                         trial <= trial >> 1;
+
+                        // The fine search starts on the edge that decides coarse bit 0, and
+                        // its own rounding unit takes over from the coarse one.
                         if (trial[0]) begin
-                            // The fine search starts on the same edge, with its own rounding unit.
                             in_fine      <= 1'b1;
                             fine         <= FINE_FIRST;
                             round_coarse <= 1'b0;

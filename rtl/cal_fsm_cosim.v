@@ -3,8 +3,7 @@
 // vlnggen maps the ports by declaration order, and d_cosim sends each vector
 // most significant bit first. The instance lists are therefore
 //   inputs  [cmp rst_n clk]
-//   outputs [done cmp_en cmp_clk test round_fine round_coarse fine2 fine1 fine0
-//            code5 code4 code3 code2 code1 code0]
+//   outputs [done cmp_en cmp_clk test round_fine round_coarse f2 f1 f0 c5 c4 c3 c2 c1 c0]
 module cal_fsm_cosim (
     input  [2:0]  din,   // {cmp, rst_n, clk}
     output [14:0] dout   // {done, cmp_en, cmp_clk, test, round_fine, round_coarse, fine[2:0], code[5:0]}

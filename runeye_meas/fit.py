@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 from scipy.optimize import least_squares, nnls
@@ -101,50 +102,92 @@ def fit_noise(freq, density, cpd):
     }
 
 
-def trim_offset(codes, cal, offset_mid, step, half_step, swing_limit, mid_code=32):
-    """Differential output against code: a linear trim compressed by a tanh of swing_limit."""
-    linear = offset_mid + step * (np.asarray(codes, dtype=float) - mid_code) + half_step * np.asarray(cal, dtype=float)
+def trim_offset(codes, fine, round_coarse, round_fine, offset_mid, step, fine_step,
+                round_coarse_step, round_fine_step, swing_limit, mid_code=32, fine_zero=3):
+    """Differential output against the trim: linear in the codes and rounding units, compressed by a tanh."""
+    linear = (offset_mid
+              + step * (np.asarray(codes, dtype=float) - mid_code)
+              + fine_step * (np.asarray(fine, dtype=float) - fine_zero)
+              + round_coarse_step * np.asarray(round_coarse, dtype=float)
+              + round_fine_step * np.asarray(round_fine, dtype=float))
     return swing_limit * np.tanh(linear / swing_limit)
 
 
-def fit_code_sweep(codes, cal, offsets, mid_code=32):
-    """Offset at mid-code, change per code step, half-step change and compression from a DC code sweep.
+SWEEP_LINE = re.compile(r"^sweep\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$")
 
-    The offsets are fitted by trim_offset. Both cal states and at least four codes are needed.
+
+def read_trim_sweep(text):
+    """Rows of code, fine code, round_coarse, round_fine and offset from lines `sweep C F RC RF V`.
+
+    Other lines are skipped, and a line that starts with `sweep` but does not read is an error.
     """
-    codes = np.asarray(codes, dtype=float)
-    cal = np.asarray(cal, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
-    if not (codes.ndim == cal.ndim == offsets.ndim == 1 and len(codes) == len(cal) == len(offsets)):
-        raise MeasurementError("code sweep: codes, cal states and offsets must be 1-D and of equal length")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(offsets))):
-        raise MeasurementError("code sweep: holds a value that is not finite")
-    if not np.all((cal == 0) | (cal == 1)):
-        raise MeasurementError("code sweep: cal states must be 0 or 1")
-    if len(np.unique(codes)) < 4 or not (np.any(cal == 0) and np.any(cal == 1)):
-        raise MeasurementError("code sweep: needs four codes or more and both cal states")
-    if np.any((codes < 0) | (codes > 63)):
-        raise MeasurementError("code sweep: codes must lie between 0 and 63")
+    rows = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("sweep"):
+            continue
+        match = SWEEP_LINE.match(line)
+        try:
+            if not match:
+                raise ValueError
+            row = [int(match.group(index)) for index in range(1, 5)] + [float(match.group(5))]
+        except ValueError:
+            raise MeasurementError(f"code sweep: unreadable line {line[:60]!r}") from None
+        rows.append(row)
+    if not rows:
+        raise MeasurementError("code sweep: no sweep lines")
+    return np.array(rows, dtype=float)
 
-    # Start from a straight line through the codes nearest the middle, where compression is least.
-    near = np.abs(codes - mid_code) <= np.sort(np.abs(codes - mid_code))[min(len(codes) - 1, 5)]
-    basis = np.column_stack([np.ones_like(codes), codes - mid_code, cal])
-    start, _, _, _ = np.linalg.lstsq(basis[near], offsets[near], rcond=None)
-    if start[1] == 0:
-        raise MeasurementError("code sweep: the offset does not move with the code")
+
+def fit_trim_sweep(codes, fine, round_coarse, round_fine, offsets, mid_code=32, fine_zero=3):
+    """Offset at the zero trim, coarse and fine steps, both rounding units and compression from a DC sweep.
+
+    The offsets are fitted by trim_offset. Four coarse codes or more, four fine codes or more
+    and both states of each rounding unit are needed.
+    """
+    columns = [np.asarray(values, dtype=float) for values in (codes, fine, round_coarse, round_fine, offsets)]
+    if any(column.ndim != 1 or len(column) != len(columns[0]) for column in columns):
+        raise MeasurementError("code sweep: codes, fine codes, rounding states and offsets must be 1-D and of equal length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise MeasurementError("code sweep: holds a value that is not finite")
+    codes, fine, round_coarse, round_fine, offsets = columns
+    if np.any((codes < 0) | (codes > 63) | (codes != np.round(codes))):
+        raise MeasurementError("code sweep: coarse codes must be whole numbers from 0 to 63")
+    if np.any((fine < 0) | (fine > 7) | (fine != np.round(fine))):
+        raise MeasurementError("code sweep: fine codes must be whole numbers from 0 to 7")
+    for name, states in (("round_coarse", round_coarse), ("round_fine", round_fine)):
+        if not np.all((states == 0) | (states == 1)):
+            raise MeasurementError(f"code sweep: {name} states must be 0 or 1")
+        if not (np.any(states == 0) and np.any(states == 1)):
+            raise MeasurementError(f"code sweep: needs both {name} states")
+    if len(np.unique(codes)) < 4 or len(np.unique(fine)) < 4:
+        raise MeasurementError("code sweep: needs four coarse codes or more and four fine codes or more")
+
+    # Start from a plane through the points nearest the zero trim, where compression is least.
+    distance = np.abs(codes - mid_code)
+    near = distance <= np.sort(np.unique(distance))[min(len(np.unique(distance)) - 1, 2)]
+    basis = np.column_stack([np.ones_like(codes), codes - mid_code, fine - fine_zero, round_coarse, round_fine])
+    if np.linalg.matrix_rank(basis[near]) < basis.shape[1]:
+        near = np.ones_like(codes, dtype=bool)
+    start, _, rank, _ = np.linalg.lstsq(basis[near], offsets[near], rcond=None)
+    if rank < basis.shape[1] or start[1] == 0:
+        raise MeasurementError("code sweep: the offset does not move with each trim term")
     widest = np.max(np.abs(offsets))
 
     def residual(values):
-        return trim_offset(codes, cal, values[0], values[1], values[2], 10 ** values[3], mid_code) - offsets
+        return trim_offset(codes, fine, round_coarse, round_fine, *values[:5], 10 ** values[5],
+                           mid_code, fine_zero) - offsets
 
-    result = least_squares(residual, [start[0], start[1], start[2], math.log10(4 * widest)])
+    result = least_squares(residual, list(start) + [math.log10(4 * widest)])
     if not result.success:
         raise MeasurementError(f"code sweep fit did not converge: {result.message}")
     return {
         "offset_mid": float(result.x[0]),
         "step": float(result.x[1]),
-        "half_step": float(result.x[2]),
-        "swing_limit": float(10 ** result.x[3]),
+        "fine_step": float(result.x[2]),
+        "round_coarse_step": float(result.x[3]),
+        "round_fine_step": float(result.x[4]),
+        "swing_limit": float(10 ** result.x[5]),
         "worst_residual": float(np.max(np.abs(result.fun))),
     }
 

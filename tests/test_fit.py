@@ -8,13 +8,14 @@ from runeye_meas import MeasurementError, read_wrdata
 from runeye_meas.fit import (
     bit_error_ratio,
     error_pct,
-    fit_code_sweep,
     fit_noise,
     fit_pole_pair,
+    fit_trim_sweep,
     noise_density,
     photodiode_divider,
     pole_frequencies,
     pole_pair,
+    read_trim_sweep,
     seeded_noise,
     trim_offset,
 )
@@ -94,44 +95,107 @@ def test_noise_of_zero_density_fails():
 
 
 # CODE SWEEP
-CODES = np.array([0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63] * 2)
-CAL = np.repeat([0, 1], 11)
+# Coarse codes with the rounding units off, fine codes at coarse 32, then each rounding unit alone.
+COARSE = [0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
+CODES = np.array(COARSE + [32] * 8 + [32, 32])
+FINE = np.array([3] * 11 + list(range(8)) + [3, 3])
+ROUND_COARSE = np.array([0] * 19 + [1, 0])
+ROUND_FINE = np.array([0] * 19 + [0, 1])
+STATES = (CODES, FINE, ROUND_COARSE, ROUND_FINE)
+
+
+def sweep(offset_mid=1e-3, step=7e-3, fine_step=1.75e-3, round_coarse_step=-3.5e-3,
+          round_fine_step=-0.9e-3, swing_limit=0.25):
+    return trim_offset(*STATES, offset_mid, step, fine_step, round_coarse_step, round_fine_step, swing_limit)
 
 
 @pytest.mark.parametrize("step", [7e-3, -5e-3])
-def test_code_sweep_gives_back_its_slope(step):
-    offsets = trim_offset(CODES, CAL, 1e-3, step, -step / 2, 0.25)
-    fit = fit_code_sweep(CODES, CAL, offsets)
+def test_code_sweep_gives_back_every_term(step):
+    offsets = sweep(step=step, fine_step=step / 4, round_coarse_step=-step / 2, round_fine_step=-step / 8)
+    fit = fit_trim_sweep(*STATES, offsets)
     assert fit["step"] == pytest.approx(step, rel=0.01)
-    assert fit["half_step"] == pytest.approx(-step / 2, rel=0.02)
+    assert fit["fine_step"] == pytest.approx(step / 4, rel=0.01)
+    assert fit["round_coarse_step"] == pytest.approx(-step / 2, rel=0.01)
+    assert fit["round_fine_step"] == pytest.approx(-step / 8, rel=0.01)
     assert fit["offset_mid"] == pytest.approx(1e-3, abs=20e-6)
     assert fit["swing_limit"] == pytest.approx(0.25, rel=0.02)
+    assert fit["worst_residual"] < 1e-6
 
 
 def test_code_sweep_without_compression():
-    offsets = 2e-3 + 6e-3 * (CODES - 32) + 3e-3 * CAL
-    fit = fit_code_sweep(CODES, CAL, offsets)
+    offsets = 2e-3 + 6e-3 * (CODES - 32) + 1.5e-3 * (FINE - 3) - 3e-3 * ROUND_COARSE - 0.75e-3 * ROUND_FINE
+    fit = fit_trim_sweep(*STATES, offsets)
     assert fit["step"] == pytest.approx(6e-3, rel=0.01)
+    assert fit["fine_step"] == pytest.approx(1.5e-3, rel=0.01)
+    assert fit["round_coarse_step"] == pytest.approx(-3e-3, rel=0.01)
+    assert fit["round_fine_step"] == pytest.approx(-0.75e-3, rel=0.01)
     assert fit["worst_residual"] < 1e-3
 
 
-def test_truncated_code_sweep_fails():
-    offsets = trim_offset(CODES, CAL, 0, 7e-3, -3.5e-3, 0.25)
+def test_transistor_sweep_reads_and_fits():
+    rows = read_trim_sweep((CASES / "trim_sweep_tt.log").read_text())
+    assert rows.shape == (21, 5)
+    assert np.array_equal(rows[:, :4], np.column_stack(STATES))
+    fit = fit_trim_sweep(*rows.T)
+    assert fit["step"] > 0 and fit["fine_step"] > 0
+    assert fit["round_coarse_step"] < 0 and fit["round_fine_step"] < 0
+    assert fit["worst_residual"] < 1e-3
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param("", id="empty"),
+    pytest.param("sweep 32 3 0 0\n", id="no_value"),
+    pytest.param("sweep 32 3 0 0 -1e-3 7\n", id="extra_column"),
+    pytest.param("sweep 32.5 3 0 0 -1e-3\n", id="code_not_whole"),
+])
+def test_unreadable_sweep_lines_fail(text):
     with pytest.raises(MeasurementError):
-        fit_code_sweep(CODES, CAL, offsets[:-3])
+        read_trim_sweep(text)
 
 
-def test_code_sweep_with_one_cal_state_fails():
-    offsets = trim_offset(CODES, CAL, 0, 7e-3, -3.5e-3, 0.25)
+@pytest.mark.parametrize("name", ["trim_sweep_truncated.log", "trim_sweep_garbled.log"])
+def test_damaged_sweep_file_fails(name):
     with pytest.raises(MeasurementError):
-        fit_code_sweep(CODES[:11], CAL[:11], offsets[:11])
+        read_trim_sweep((CASES / name).read_text())
 
 
-def test_garbled_code_sweep_fails():
-    offsets = trim_offset(CODES, CAL, 0, 7e-3, -3.5e-3, 0.25)
-    offsets[4] = np.inf
+def test_sweep_cut_before_the_rounding_units_fails():
+    text = (CASES / "trim_sweep_truncated.log").read_text()
+    rows = read_trim_sweep("\n".join(text.splitlines()[:-1]))
     with pytest.raises(MeasurementError):
-        fit_code_sweep(CODES, CAL, offsets)
+        fit_trim_sweep(*rows.T)
+
+
+@pytest.mark.parametrize("keep", [
+    pytest.param(slice(0, 19), id="no_rounding_units"),
+    pytest.param(np.r_[0:11, 19:21], id="no_fine_codes"),
+    pytest.param(slice(11, 21), id="one_coarse_code"),
+    pytest.param(slice(0, 20), id="no_fine_rounding"),
+])
+def test_truncated_code_sweep_fails(keep):
+    offsets = sweep()
+    with pytest.raises(MeasurementError):
+        fit_trim_sweep(*(column[keep] for column in STATES), offsets[keep])
+
+
+@pytest.mark.parametrize("column, index, value", [
+    pytest.param(4, 4, np.inf, id="offset_not_finite"),
+    pytest.param(4, 12, np.nan, id="offset_nan"),
+    pytest.param(1, 12, 9, id="fine_code_past_7"),
+    pytest.param(0, 3, 64, id="code_past_63"),
+    pytest.param(2, 19, 2, id="rounding_state_2"),
+])
+def test_garbled_code_sweep_fails(column, index, value):
+    columns = [np.array(values, dtype=float) for values in (*STATES, sweep())]
+    columns[column][index] = value
+    with pytest.raises(MeasurementError):
+        fit_trim_sweep(*columns)
+
+
+def test_code_sweep_of_unequal_lengths_fails():
+    offsets = sweep()
+    with pytest.raises(MeasurementError):
+        fit_trim_sweep(*STATES, offsets[:-1])
 
 
 # AGREEMENT AND ERROR RATIO

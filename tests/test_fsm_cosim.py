@@ -11,11 +11,18 @@ DECK = REPO / "tests" / "cases" / "fsm_cosim.sp"
 LIBRARY = REPO / "build" / "rtl" / "cal_fsm_cosim.so"
 
 VDD = 1.8
-CYCLES_TO_DONE = 25
+COARSE_BITS = 6
+FINE_BITS = 3
 FIRST_FIRE_EDGE = 13
-BITS = 6
+FINE_START_EDGE = 24
+DONE_EDGE = 31
 EDGE_LATENCY = 1e-9  # clk edge to bridged output, 0.3 ns expected
 LOAD_FAILURE = "d_cosim failed to load simulation binary"
+
+STEP_UA = 2.0
+FINE_UA = 0.5
+ROUND_COARSE_UA = 1.0
+ROUND_FINE_UA = 0.25
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
@@ -38,17 +45,19 @@ def build_library():
     return None
 
 
-# EXPECTED CODE
-def residual_ua(code, offset_ua):
-    return 2 * code - 64 + offset_ua
+# EXPECTED CODES
+def coarse_residual_ua(code, offset_ua):
+    return offset_ua + STEP_UA * (code - 32)
 
 
-def rounded_code(offset_ua):
-    """Code whose residual lies in [-1, +1) uA, clamped to the trim range."""
-    for code in range(2**BITS):
-        if -1 <= residual_ua(code, offset_ua) < 1:
-            return code
-    return 0 if offset_ua > 0 else 2**BITS - 1
+def rounded_codes(offset_ua):
+    """Highest coarse code, then highest fine code, whose output less its rounding unit is not above zero."""
+    coarse = max((code for code in range(2**COARSE_BITS)
+                  if coarse_residual_ua(code, offset_ua) - ROUND_COARSE_UA <= 0), default=0)
+    residual = coarse_residual_ua(coarse, offset_ua)
+    fine = max((level for level in range(2**FINE_BITS)
+                if residual + FINE_UA * (level - 3) - ROUND_FINE_UA <= 0), default=0)
+    return coarse, fine
 
 
 # SIMULATION
@@ -74,7 +83,9 @@ def run_deck(folder, offset_ua):
     columns = {name: [] for name in names}
     for line in lines[1:]:
         if line.strip():
-            for name, value in zip(names, line.split()):
+            values = line.split()
+            assert len(values) == len(names), f"short row in fsm_cosim.dat: {line!r}"
+            for name, value in zip(names, values):
                 columns[name].append(float(value))
     return columns
 
@@ -108,10 +119,17 @@ class Waves:
                 return i
         return len(self.time) - 1
 
-    def code_at(self, index):
-        return sum(
-            (1 << bit) for bit in range(BITS) if self.high(f"code{bit}", index)
-        )
+    def word_at(self, prefix, bits, index):
+        return sum((1 << bit) for bit in range(bits) if self.high(f"{prefix}{bit}", index))
+
+
+def assert_one_pulse(waves, name, clock, rise_edge, fall_edge):
+    """One high pulse from just after rise_edge to just after fall_edge, edges counted from release."""
+    rises = waves.edges(name)
+    falls = waves.edges(name, rising=False)
+    assert len(rises) == 1 and len(falls) == 1, f"{name}: {len(rises)} rises and {len(falls)} falls"
+    assert 0 < rises[0] - clock[rise_edge - 1] < EDGE_LATENCY, f"{name} did not rise on edge {rise_edge}"
+    assert 0 < falls[0] - clock[fall_edge - 1] < EDGE_LATENCY, f"{name} did not fall on edge {fall_edge}"
 
 
 # TESTS
@@ -119,8 +137,12 @@ OFFSETS = [
     pytest.param(-9.4, id="mid_range"),
     pytest.param(63.6, id="low_end"),
     pytest.param(-61.7, id="high_end"),
-    pytest.param(10.95, id="below_threshold"),
-    pytest.param(11.05, id="above_threshold"),
+    pytest.param(10.95, id="below_coarse_threshold"),
+    pytest.param(11.05, id="above_coarse_threshold"),
+    pytest.param(-9.77, id="below_fine_threshold"),
+    pytest.param(-9.73, id="above_fine_threshold"),
+    pytest.param(23.23, id="below_low_fine_threshold"),
+    pytest.param(23.27, id="above_low_fine_threshold"),
     pytest.param(80.0, id="clamped_low"),
     pytest.param(-80.0, id="clamped_high"),
 ]
@@ -139,47 +161,49 @@ def test_fsm_cosim(tmp_path, offset_ua):
     assert len(releases) == 1
     release = releases[0]
     in_reset = waves.index_at(release) - 1
-    assert waves.code_at(in_reset) == 32
-    assert not waves.high("cmp_en", in_reset)
-    assert not waves.high("cmp_clk", in_reset)
-    assert not waves.high("done", in_reset)
+    assert waves.word_at("c", COARSE_BITS, in_reset) == 32
+    assert waves.word_at("f", FINE_BITS, in_reset) == 3
+    for name in ("cmp_en", "cmp_clk", "done", "round_coarse", "round_fine", "test"):
+        assert not waves.high(name, in_reset), f"{name} high in reset"
 
-    # done and cmp_en
+    # done, cmp_en and the rounding units
     clock = waves.edges("clk", after=release)
     done_rises = waves.edges("done")
     assert len(done_rises) == 1
     done_at = done_rises[0]
-    assert sum(1 for t in clock if t < done_at) == CYCLES_TO_DONE
-    assert 0 < done_at - clock[CYCLES_TO_DONE - 1] < EDGE_LATENCY
+    assert sum(1 for t in clock if t < done_at) == DONE_EDGE
+    assert 0 < done_at - clock[DONE_EDGE - 1] < EDGE_LATENCY
     assert waves.edges("done", rising=False) == []
+    assert_one_pulse(waves, "cmp_en", clock, 1, DONE_EDGE)
+    assert_one_pulse(waves, "round_coarse", clock, 1, FINE_START_EDGE)
+    assert_one_pulse(waves, "round_fine", clock, FINE_START_EDGE, DONE_EDGE)
+    assert max(waves.columns["test"]) < VDD / 2, "test went high"
 
-    # the preamp and the half-step unit come on at the first edge after release
-    cmp_en_rises = waves.edges("cmp_en")
-    assert len(cmp_en_rises) == 1
-    assert 0 < cmp_en_rises[0] - clock[0] < EDGE_LATENCY
-    cmp_en_falls = waves.edges("cmp_en", rising=False)
-    assert len(cmp_en_falls) == 1
-    assert abs(cmp_en_falls[0] - done_at) < EDGE_LATENCY
-
-    # comparator clock
+    # comparator clock, one strobe a bit
+    strobes = COARSE_BITS + FINE_BITS
     fires = waves.edges("cmp_clk", after=release)
     samples = waves.edges("cmp_clk", rising=False, after=release)
-    assert len(fires) == BITS and len(samples) == BITS
-    for bit in range(BITS):
+    assert len(fires) == strobes and len(samples) == strobes
+    for bit in range(strobes):
         fire_edge = clock[FIRST_FIRE_EDGE - 1 + 2 * bit]
         sample_edge = clock[FIRST_FIRE_EDGE + 2 * bit]
         assert 0 < fires[bit] - fire_edge < EDGE_LATENCY
         assert 0 < samples[bit] - sample_edge < EDGE_LATENCY
 
-    # final code, held after done
-    expected = rounded_code(offset_ua)
+    # fine code held at its zero until the fine search
+    before_fine = waves.index_at(clock[FINE_START_EDGE - 1]) - 1
+    assert waves.word_at("f", FINE_BITS, before_fine) == 3
+
+    # final codes, held after done
+    coarse, fine = rounded_codes(offset_ua)
     after_done = waves.index_at(done_at + EDGE_LATENCY)
-    final = waves.code_at(len(waves.time) - 1)
-    assert waves.code_at(after_done) == expected
-    assert final == expected, (
-        f"code {final}, residual {residual_ua(final, offset_ua):.2f} uA, "
-        f"expected {expected}"
-    )
-    for bit in range(BITS):
-        assert waves.edges(f"code{bit}", after=done_at) == []
-        assert waves.edges(f"code{bit}", rising=False, after=done_at) == []
+    last = len(waves.time) - 1
+    for index in (after_done, last):
+        reached = waves.word_at("c", COARSE_BITS, index), waves.word_at("f", FINE_BITS, index)
+        assert reached == (coarse, fine), (
+            f"codes {reached}, residual {coarse_residual_ua(reached[0], offset_ua) + FINE_UA * (reached[1] - 3):.2f} uA, "
+            f"expected {(coarse, fine)}"
+        )
+    for name in [f"c{bit}" for bit in range(COARSE_BITS)] + [f"f{bit}" for bit in range(FINE_BITS)]:
+        assert waves.edges(name, after=done_at) == []
+        assert waves.edges(name, rising=False, after=done_at) == []

@@ -5,12 +5,16 @@ module cal_fsm_reset_tb;
 
     localparam real PERIOD_NS      = 50.0;
     localparam int  RESET_EDGES    = 4;
-    localparam int  RELEASE_EDGES  = 40;   // past done at edge 25
+    localparam int  RELEASE_EDGES  = 45;   // past done at edge 31
 
     logic       clk = 1'bx;
     logic       rst_n = 1'bx;
     logic       cmp = 1'bx;
     logic [5:0] code;
+    logic [2:0] fine;
+    logic       round_coarse;
+    logic       round_fine;
+    logic       test;
     logic       cmp_clk;
     logic       cmp_en;
     logic       done;
@@ -19,17 +23,21 @@ module cal_fsm_reset_tb;
     int samples = 0;
 
     cal_fsm dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .cmp     (cmp),
-        .code    (code),
-        .cmp_clk (cmp_clk),
-        .cmp_en  (cmp_en),
-        .done    (done)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .cmp          (cmp),
+        .code         (code),
+        .fine         (fine),
+        .round_coarse (round_coarse),
+        .round_fine   (round_fine),
+        .test         (test),
+        .cmp_clk      (cmp_clk),
+        .cmp_en       (cmp_en),
+        .done         (done)
     );
 
     task automatic count_unknowns(input string when);
-        logic [8:0] outputs = {done, cmp_en, cmp_clk, code};
+        logic [14:0] outputs = {done, cmp_en, cmp_clk, test, round_fine, round_coarse, fine, code};
         samples++;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
@@ -71,7 +79,7 @@ module cal_fsm_reset_tb;
             #10;
         end
 
-        $display("%0d samples of 9 output bits", samples);
+        $display("%0d samples of 15 output bits", samples);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

@@ -25,6 +25,7 @@ set_input_delay -max 10 -clock clk [get_ports rst_n]
 set_input_delay -min 0.5 -clock clk [get_ports rst_n]
 
 # OUTPUTS
-# code, cmp_clk and cmp_en drive kit buffers of the analog blocks.
+# code, fine, round_coarse, round_fine, test, cmp_clk and cmp_en drive kit buffers of the
+# analog blocks, and done goes off the block.
 set_output_delay -max 10 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

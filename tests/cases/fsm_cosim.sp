@@ -10,9 +10,10 @@ Vrst rst_n 0 PWL(0 0 100n 0 100.1n {vdd})
 
 * FSM
 abridge_in [cmp rst_n clk] [cmp_d rst_n_d clk_d] bridge_in
-afsm [cmp_d rst_n_d clk_d] [done_d cmp_en_d cmp_clk_d code5_d code4_d code3_d code2_d code1_d code0_d] fsm
-abridge_out [done_d cmp_en_d cmp_clk_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [done cmp_en cmp_clk code5 code4 code3 code2 code1 code0] bridge_out
+afsm [cmp_d rst_n_d clk_d]
++ [done_d cmp_en_d cmp_clk_d test_d round_fine_d round_coarse_d f2_d f1_d f0_d c5_d c4_d c3_d c2_d c1_d c0_d] fsm
+abridge_out [done_d cmp_en_d cmp_clk_d test_d round_fine_d round_coarse_d f2_d f1_d f0_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [done cmp_en cmp_clk test round_fine round_coarse f2 f1 f0 c5 c4 c3 c2 c1 c0] bridge_out
 
 * The library path is relative to the folder ngspice runs in (the repository root).
 .model fsm d_cosim simulation="build/rtl/cal_fsm_cosim.so" delay=100p
@@ -20,18 +21,21 @@ abridge_out [done_d cmp_en_d cmp_clk_d code5_d code4_d code3_d code2_d code1_d c
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * ANALOG CHAIN STAND-IN
-* Output in uA: 2 uA a code step, and the -1 uA half step while cmp_en is high
-* turns the search into rounding.
-Bcode code 0 V=(32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / {vdd}
-Bout out_ua 0 V=2*v(code) - 64 + {offset_ua} - v(cmp_en)/{vdd}
+* Output in uA, from the DAC's differential current: 2 uA a coarse code, 0.5 uA a fine code,
+* less 1 uA and 0.25 uA for the rounding units, plus 1.25 uA for the test units.
+Bcode code 0 V=(32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / {vdd}
+Bfine fine 0 V=(4*v(f2) + 2*v(f1) + v(f0)) / {vdd}
+Bout out_ua 0 V=2*v(code) - 64 + 0.5*v(fine) - 1.5 + {offset_ua}
++ - v(round_coarse)/{vdd} - 0.25*v(round_fine)/{vdd} + 1.25*v(test)/{vdd}
 Bcmp cmp 0 V=v(out_ua) > 0 ? {vdd} : 0
 
 .control
-tran 100p 1.6u
+tran 100p 2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata fsm_cosim.dat v(clk) v(rst_n) v(cmp) v(cmp_clk) v(cmp_en) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(code) v(out_ua)
+wrdata fsm_cosim.dat v(clk) v(rst_n) v(cmp) v(cmp_clk) v(cmp_en) v(done) v(test) v(round_coarse) v(round_fine)
++ v(f2) v(f1) v(f0) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(code) v(fine) v(out_ua)
 .endc
 
 .end

@@ -1,6 +1,6 @@
 # Verilog-A model of the signal path
 
-The model (`model/runeye_fe.va`) takes the photocurrent at `in_sig` to the differential output `outp`/`outn`. It is continuous-time, so OpenVAF compiles it (`make model` writes `build/model/runeye_fe.osdi`) and ngspice loads it with `pre_osdi`. It has no comparator and no FSM. The trim code and `cmp_en` are read as DC levels on the DAC's pins `d0` to `d5` and `cal`.
+The model (`model/runeye_fe.va`) takes the photocurrent at `in_sig` to the differential output `outp`/`outn`. It is continuous-time, so OpenVAF compiles it (`make model` writes `build/model/runeye_fe.osdi`) and ngspice loads it with `pre_osdi`. It has no comparator and no FSM. The coarse code, the fine code and the two rounding units are read as DC levels on the DAC's pins `d0` to `d5`, `f0` to `f2`, `round_coarse` and `round_fine`. The DAC's `test` pin is left out, because the FSM holds it low and the model is not used for the loss-of-signal trim. With `test` high the front end's output moves by the transimpedance times 1.25 uA, which the model does not show.
 
 ## Equations
 
@@ -10,11 +10,13 @@ The photocurrent that reaches the model is the current into its input resistance
 
 and the differential output is
 
-    y + y'/(w0 q) + y''/w0^2 = tz * i_in + offset_mid + step * (code - 32) + half_step * cal
+    y + y'/(w0 q) + y''/w0^2 = tz * i_in + trim
+    trim = offset_mid + step * (code - 32) + fine_step * (fine - 3)
+           + round_coarse_step * round_coarse + round_fine_step * round_fine
     V(outp) - V(outn) = swing_limit * tanh(y / swing_limit)
     (V(outp) + V(outn)) / 2 = out_cm
 
-with `w0 = 2 pi pole_freq`. The pole pair is built from two internal nodes on 1 S with `ddt`, which holds `y` and `y'`. A real pair (`pole_q` below 0.5) and a complex pair both fit this form. A left-half-plane zero (`zero_freq`) is in the model but stays at 0, because the fit has not needed it. The code is decoded from the pin levels by a tanh step 20 mV wide around `logic_threshold`, which keeps the model smooth.
+with `w0 = 2 pi pole_freq`. The pole pair is built from two internal nodes on 1 S with `ddt`, which holds `y` and `y'`. A real pair (`pole_q` below 0.5) and a complex pair both fit this form. A left-half-plane zero (`zero_freq`) is in the model but stays at 0, because the fit has not needed it. The codes and rounding states are decoded from the pin levels by a tanh step 20 mV wide around `logic_threshold`, which keeps the model smooth. `offset_mid` is the output at the zero trim (coarse 32, fine 3, rounding units off), because fine code 3 adds no current with the always-on fine unit.
 
 The input-referred noise is a white and a flicker current at the input and a white voltage in series with it:
 
@@ -30,52 +32,68 @@ The last term is what the series voltage gives at the photodiode's current sourc
 | `pole_freq` | Hz | natural frequency of the pole pair | pole fit |
 | `pole_q` | | quality factor of the pole pair | pole fit |
 | `zero_freq` | Hz | zero, 0 for none | not fitted |
-| `out_cm` | V | output common mode | operating point, code 32, `cmp_en` low |
+| `out_cm` | V | output common mode | operating point at the zero trim, `cmp_en` low |
 | `swing_limit` | V | differential compression | code sweep |
-| `offset_mid` | V | differential output at code 32 | code sweep |
-| `step` | V | output change per code step | code sweep |
-| `half_step` | V | output change while `cal` is high | code sweep |
-| `logic_threshold` | V | threshold of the code pins | half the supply |
+| `offset_mid` | V | differential output at the zero trim | code sweep |
+| `step` | V | output change per coarse code | code sweep |
+| `fine_step` | V | output change per fine code | code sweep |
+| `round_coarse_step` | V | output change while `round_coarse` is high | code sweep |
+| `round_fine_step` | V | output change while `round_fine` is high | code sweep |
+| `logic_threshold` | V | threshold of the code and rounding pins | half the supply |
 | `noise_white` | A/sqrt(Hz) | white input current | noise fit |
 | `flicker_corner` | Hz | where flicker equals white | noise fit |
 | `noise_voltage` | V/sqrt(Hz) | series input voltage | noise fit |
 
 ## Fitting bench
 
-The `model` bench (`benches/model.py`) runs at each corner on the cells that signoff supplies for that corner (the extracted `rgc_core`, the other blocks as schematic). It uses the stimulus of the `ac` and `noise` benches: the photodiode model (0.5 pF and 20 ohm) into `in_sig` and the next gain stage on its own supply as the load. It then works in three steps.
+The `model` bench (`benches/model.py`) runs at each corner on the cells that signoff supplies for that corner (the extracted `rgc_core` and the other blocks as schematic, or every block as schematic with `--schematic`). It uses the stimulus of the `ac` and `noise` benches: the photodiode model (0.5 pF and 20 ohm) into `in_sig` and the next gain stage on its own supply as the load. It then works in three steps.
 
-- One ngspice run on the transistors gives the operating point, `.ac` from 100 kHz to 10 GHz, `.noise` from 10 kHz to 1 GHz, and a DC code sweep (codes 0, 8, 16, 24, 31, 32, 33, 40, 48, 56 and 63, each with `cmp_en` low and high).
-- The fit divides the photodiode's own divider (with the fitted `rin`) out of the transimpedance, then fits gain, `pole_freq` and `pole_q` to magnitude and phase from 1 MHz to 1.5 times the transistors' bandwidth. The noise terms come from a non-negative least-squares fit to the input-referred power, weighted by the power itself. The code sweep is fitted with the tanh above, because the gain stage compresses by about 25 % at the ends of the code range. The parameters go to `model_parameters.txt` in the run's own folder, and every run fits afresh.
+- One ngspice run on the transistors gives the operating point, `.ac` from 100 kHz to 10 GHz, `.noise` from 10 kHz to 1 GHz, and a DC code sweep of 21 points with `cmp_en` and `test` low: coarse codes 0, 8, 16, 24, 31, 32, 33, 40, 48, 56 and 63 at fine 3 with both rounding units off, fine codes 0 to 7 at coarse 32, and each rounding unit alone at the zero trim.
+- The fit divides the photodiode's own divider (with the fitted `rin`) out of the transimpedance, then fits gain, `pole_freq` and `pole_q` to magnitude and phase from 1 MHz to 1.5 times the transistors' bandwidth. The noise terms come from a non-negative least-squares fit to the input-referred power, weighted by the power itself. The code sweep is fitted with the tanh above, all five trim terms and `swing_limit` at once, because the gain stage compresses by about 25 % at the ends of the code range. The parameters go to `model_parameters.txt` in the run's own folder, and every run fits afresh.
 - A second ngspice run puts the compiled model on the same stimulus (`.ac`, `.noise` and the code sweep).
 
 The bench prints `bw_error_pct`, the difference of the two -3 dB bandwidths (referenced at 1 MHz) in percent of the transistors' bandwidth, and the fitted figures. The specification's limit on `bw_error_pct` is 10 %. Both rms noise figures are integrated to 250 MHz from the spectra. The fit code is in `runeye_meas/fit.py` and its cases are in `tests/test_fit.py`.
 
-The pair must be allowed to be complex. The fitted Q is between 0.57 and 0.64 at every corner (table below), above the 0.5 that two real poles can reach.
+The pair must be allowed to be complex. The fitted Q is between 0.56 and 0.63 at every corner (table below), above the 0.5 that two real poles can reach.
 
 ## Results
 
-The figures come from `signoff sim signoff/runeye.toml model --corner C`, one run for each corner. Columns marked transistors are from the extracted `rgc_core` with the other blocks as schematic, and columns marked model are from the compiled model. The fitted parameters are from those transistors.
+The core's layout is being redrawn, so the figures below come from the schematic: `signoff sim signoff/runeye.toml model --corner C --schematic`, one run for each corner, with every block, `rgc_core` included, as schematic with its estimated wire loads. Columns marked transistors are from that schematic, and columns marked model are from the compiled model fitted to it.
 
-| Corner | Bandwidth, transistors (MHz) | Bandwidth, model (MHz) | `bw_error_pct` | `tz` (dBohm) | `pole_freq` (MHz) | `pole_q` | `step` (mV) | `half_step` (mV) | `swing_limit` (mV) | Noise to 250 MHz, transistors (nA) | Noise to 250 MHz, model (nA) | `out_cm` (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 507.9 | 502.5 | 1.06 | 71.40 | 622.7 | 0.609 | 7.27 | -3.62 | 231 | 120.8 | 123.5 | 1.108 |
-| ss_cold | 463.1 | 457.6 | 1.19 | 74.23 | 585.7 | 0.590 | 9.57 | -4.75 | 253 | 104.2 | 106.1 | 0.880 |
-| ss_hot | 413.5 | 406.3 | 1.74 | 72.67 | 473.6 | 0.638 | 8.10 | -4.04 | 272 | 140.8 | 142.3 | 0.962 |
-| ff_cold | 580.5 | 575.6 | 0.84 | 69.65 | 787.3 | 0.571 | 6.16 | -3.07 | 197 | 110.7 | 113.9 | 1.260 |
-| ff_hot | 505.6 | 501.6 | 0.80 | 68.14 | 633.0 | 0.611 | 5.11 | -2.55 | 210 | 149.1 | 152.7 | 1.344 |
+| Corner | Bandwidth, transistors (MHz) | Bandwidth, model (MHz) | `bw_error_pct` | `tz` (dBohm) | `pole_freq` (MHz) | `pole_q` | `swing_limit` (mV) | Noise to 250 MHz, transistors (nA) | Noise to 250 MHz, model (nA) | `out_cm` (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 547.2 | 540.0 | 1.31 | 71.40 | 686.0 | 0.601 | 231 | 120.2 | 122.9 | 1.108 |
+| ss_cold | 504.0 | 499.5 | 0.89 | 74.23 | 644.9 | 0.589 | 253 | 103.3 | 105.5 | 0.880 |
+| ss_hot | 444.5 | 435.8 | 1.97 | 72.68 | 521.9 | 0.628 | 272 | 139.3 | 141.1 | 0.962 |
+| ff_cold | 625.6 | 619.1 | 1.05 | 69.66 | 868.4 | 0.565 | 197 | 110.6 | 113.7 | 1.260 |
+| ff_hot | 536.4 | 532.4 | 0.75 | 68.14 | 700.9 | 0.597 | 210 | 148.6 | 152.0 | 1.344 |
 
-`offset_mid` is under 20 uV at every corner, since the corners have no mismatch. The tanh fit of the code sweep leaves at most 1.1 mV (ss_cold), and the model gives the sweep back within the same 1.1 mV. The model's bandwidth is 0.8 to 1.8 % below the transistors' at every corner.
+The trim terms of the same runs are below. A coarse code moves 2 uA of differential current, a fine code 0.5 uA, and the rounding units take away 1 uA and 0.25 uA, so the ratios to `step` should be 0.25, -0.5 and -0.125.
+
+| Corner | `offset_mid` (mV) | `step` (mV) | `fine_step` (mV) | `round_coarse_step` (mV) | `round_fine_step` (mV) | `fine_step` / `step` | `round_coarse_step` / `step` | `round_fine_step` / `step` | Worst fit residual (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.017 | 7.273 | 1.802 | -3.608 | -0.913 | 0.248 | -0.496 | -0.125 | 0.57 |
+| ss_cold | -0.025 | 9.569 | 2.347 | -4.709 | -1.182 | 0.245 | -0.492 | -0.124 | 1.09 |
+| ss_hot | -0.022 | 8.100 | 2.040 | -4.026 | -1.028 | 0.252 | -0.497 | -0.127 | 0.52 |
+| ff_cold | -0.015 | 6.161 | 1.509 | -3.059 | -0.766 | 0.245 | -0.496 | -0.124 | 0.47 |
+| ff_hot | -0.012 | 5.110 | 1.279 | -2.552 | -0.648 | 0.250 | -0.500 | -0.127 | 0.18 |
+
+`offset_mid` is under 30 uV at every corner, since the corners have no mismatch. The worst residual of the tanh fit is at the ends of the coarse range, and the model gives the sweep back within the same figure (`trim_model_error_mv`). The fine step is 0.245 to 0.252 of a coarse step, which is within 2 % of the quarter that the unit sizes give. The model's bandwidth is 0.7 to 2.0 % below the transistors' at every corner.
+
+The last runs on the extracted core were made before the fine trim, with a model that had one half-step term in place of the fine code and the two rounding units. Their bandwidth and noise figures did not depend on the trim. At tt the extracted core gave 507.9 MHz (model 502.5 MHz, `bw_error_pct` 1.06) and 120.8 nA of input noise to 250 MHz, against 547.2 MHz and 120.2 nA for the schematic above. The extracted runs will be repeated once the core is drawn again.
 
 ## Long records
 
-`make model-prbs` fits the model at ss_cold and ff_hot through the `model` bench (run folders under `build/model/fit_CORNER`) and drives it with 10160 bits of PRBS7 (80 whole patterns) at 300 Mb/s, 0 to 100 uA with 100 ps edges (`benches/model_prbs.py`). The code is 32 with `cmp_en` low, as after calibration. The input noise is a seeded record (seed 7, 100 ps samples) shaped to the fitted `S_in(f)` of that corner and added as a current at the photodiode, so it follows the transistors' `.noise`. The record is run twice, with and without the noise. The eye opening is that of `runeye_meas.eye.eye_opening` on the noisy record, about the eye's own mid level. The noise sigma is the rms of the difference of the two records at the chosen sampling instant, and `Q = swing / (2 sigma)` with `BER = 0.5 erfc(Q / sqrt(2))`. The figures below are from the model and are written to `build/model/prbs_CORNER.txt`.
+`make model-prbs` fits the model at ss_cold and ff_hot through the `model` bench (run folders under `build/model/fit_CORNER`) and drives it with 10160 bits of PRBS7 (80 whole patterns) at 300 Mb/s, 0 to 100 uA with 100 ps edges (`benches/model_prbs.py`). The trim is at its zero (coarse 32, fine 3) with both rounding units and `cmp_en` low, as after calibration of a matched circuit. The input noise is a seeded record (seed 7, 100 ps samples) shaped to the fitted `S_in(f)` of that corner and added as a current at the photodiode, so it follows the transistors' `.noise`. The record is run twice, with and without the noise. The eye opening is that of `runeye_meas.eye.eye_opening` on the noisy record, about the eye's own mid level. The noise sigma is the rms of the difference of the two records at the chosen sampling instant, and `Q = swing / (2 sigma)` with `BER = 0.5 erfc(Q / sqrt(2))`. The figures below are from the model and are written to `build/model/prbs_CORNER.txt`. The rows fitted to the extracted core come from `make model-prbs` with the model before the fine trim. The rows fitted to the schematic come from the same two steps run by hand while the core is redrawn, `signoff sim signoff/runeye.toml model --corner C --schematic` and then `python3 benches/model_prbs.py C PARAMETERS OUT` on the `model_parameters.txt` of that run.
 
-| Corner | Eye opening (% of settled swing) | Settled swing (mV) | Noise sigma (mV) | Q | log10 BER |
-|---|---|---|---|---|---|
-| ss_cold | 96.6 | 244.8 | 0.96 | 127 | -3531 |
-| ff_hot | 96.9 | 176.0 | 0.65 | 134 | -3930 |
+| Corner | Model fitted to | Eye opening (% of settled swing) | Settled swing (mV) | Noise sigma (mV) | Q | log10 BER |
+|---|---|---|---|---|---|---|
+| ss_cold | extracted core | 96.6 | 244.8 | 0.96 | 127 | -3531 |
+| ff_hot | extracted core | 96.9 | 176.0 | 0.65 | 134 | -3930 |
+| ss_cold | schematic | 96.2 | 244.9 | 1.04 | 118 | -3011 |
+| ff_hot | schematic | 96.6 | 176.1 | 0.69 | 128 | -3580 |
 
-One `make model-prbs` took 3 min 16 s on one core, of which the two records took 96 s at ss_cold and 78 s at ff_hot.
+One `make model-prbs` took 3 min 16 s on one core, of which the two records took 96 s at ss_cold and 78 s at ff_hot. On the schematic fits the records took 223 s and 247 s, with the machine shared by other runs.
 
 With 100 uA peak to peak, half the swing is over a hundred times the noise sigma, so the error ratio is far below anything that a record can count. Its log10 is given because the ratio itself is below the double range.
 
@@ -101,4 +119,5 @@ The shorter RD lowers the transimpedance by 4 dB and the output step of the trim
 - The model is linear in the pole pair. Its only large-signal effect is the tanh compression, which is fitted from the DC code sweep (plus or minus 64 uA of differential current) and extrapolated to the 100 uA of the PRBS records. The compression of the RGC itself at high photocurrent is not fitted.
 - The long records have no supply or bias noise and no mismatch. The offset is the systematic `offset_mid` of the corner.
 - The flicker term has a slope of 1/f, while the transistors' density falls a little slower between 100 kHz and 1 MHz. The model's rms noise to 250 MHz differs from the transistors' by under 3 %.
-- The model does not cover the calibration transient. Its `cal` input only adds the half step.
+- The model does not cover the calibration transient. Its code and rounding inputs only move the offset, with no settling of their own.
+- The DAC's test units are not in the model (see above).
