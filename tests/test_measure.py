@@ -270,3 +270,60 @@ def test_nrz_points_rejects_edge(edge):
 
     with pytest.raises(MeasurementError):
         nrz_points([1, 0], start=0.0, bit_period=4e-9, edge=edge, low=0.0, high=1.0)
+
+
+# CALIBRATION LANDING
+def test_fine_step_is_the_slope_of_the_trials():
+    from runeye_meas.landing import fine_step
+
+    assert fine_step([4, 2, 3], [2.5e-3, -1.1e-3, 0.7e-3]) == pytest.approx(1.8e-3)
+    assert fine_step([4, 6, 5], [1.0e-3, 4.0e-3, 2.5e-3]) == pytest.approx(1.5e-3)
+
+
+def test_fine_step_rejects_trials_it_cannot_judge():
+    from runeye_meas.landing import fine_step
+
+    with pytest.raises(MeasurementError, match="falls"):
+        fine_step([4, 2, 3], [-2.5e-3, 1.1e-3, -0.7e-3])
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        fine_step([4, 4, 4], [1e-3, 1e-3, 1e-3])
+    with pytest.raises(MeasurementError, match="shape"):
+        fine_step([4, 2], [1e-3, 2e-3, 3e-3])
+    with pytest.raises(MeasurementError, match="finite"):
+        fine_step([4, 2, 3], [1e-3, float("nan"), 2e-3])
+
+
+def test_landing_counts_fine_steps_from_the_expected_code():
+    from runeye_meas.landing import landing_steps
+
+    # a matched circuit lands on the zero trim
+    assert landing_steps(32, 3, 0.03e-3, 1.7e-3) == 0
+    # +5.1 mV untrimmed needs three fine steps down: coarse 31 is four down, fine 4 one up
+    assert landing_steps(31, 4, 5.1e-3, 1.7e-3) == 0
+    assert landing_steps(31, 3, 5.1e-3, 1.7e-3) == 1
+    # a wrong coarse decision leaves four fine steps, whichever way it went
+    assert landing_steps(33, 3, 0.03e-3, 1.7e-3) == 4
+    assert landing_steps(31, 3, 0.03e-3, 1.7e-3) == 4
+    # the sign of the untrimmed offset matters
+    assert landing_steps(31, 4, -5.1e-3, 1.7e-3) == 6
+
+
+def test_landing_rejects_bad_input():
+    from runeye_meas.landing import landing_steps
+
+    with pytest.raises(MeasurementError):
+        landing_steps(64, 3, 0.0, 1.7e-3)
+    with pytest.raises(MeasurementError):
+        landing_steps(32, 8, 0.0, 1.7e-3)
+    with pytest.raises(MeasurementError):
+        landing_steps(32, 3, 0.0, 0.0)
+
+
+def test_values_before_an_instant():
+    from runeye_meas.landing import values_before
+
+    t = np.linspace(0, 10e-9, 101)
+    v = t * 1e9
+    assert values_before(t, v, [5e-9, 8e-9], 1e-9) == pytest.approx([4.0, 7.0])
+    with pytest.raises(MeasurementError, match="truncated"):
+        values_before(t, v, [10.5e-9], 0.1e-9)
