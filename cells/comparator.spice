@@ -14,26 +14,43 @@ Xgate_nand_nb gate_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 Xgate_inv_p clk_latch clk_nand vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xgate_inv_n clk_latch clk_nand vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* INPUT SWITCHES
+* Transmission gates open the inputs while en is low, so that the gain stage's followers see
+* only their diffusions and not the preamplifier pair's 160 um2 of gate during reception.
+Xin_p_n inp_gate en inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; lvt, a standard gate is near off at 0.88 V and 1.65 V
+Xin_p_p inp_gate en_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58    ; wide, the pair's gate charges through it
+Xin_n_n inn_gate en inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xin_n_p inn_gate en_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 * TAIL BIAS SWITCH
 * The tail gate is switched instead of placing a series switch in the tail, because the
-* tail keeps only about 0.22 V across it at ss_cold with a 0.85 V input common mode.
+* tail keeps only about 0.27 V across it at ss_cold with a 0.88 V input common mode.
 Xbias_pass_n tail_gate en vbn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbias_pass_p tail_gate en_b vbn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbias_off tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PREAMPLIFIER
-* tail, 6 x 10 uA from vbn, same length as the bias diode
-Xpre_tail pre_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xpre_tail pre_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58    ; 6 x 10 uA from vbn, the bias diode's length
 
-* input pair, low threshold for tail headroom at 0.85 V, 40 um2 a side for matching
-Xpre_inp_a pre_n inp pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpre_inp_b pre_n inp pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpre_inn_a pre_p inn pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpre_inn_b pre_p inn pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input pair, four fingers a side for a common-centroid layout
+Xpre_inp_0 pre_n inp_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; 160 um2 a side for about 0.6 mV, l=2 halves the drain area of an l=1 pair of that area, lvt for tail headroom
+Xpre_inp_1 pre_n inp_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpre_inp_2 pre_n inp_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpre_inp_3 pre_n inp_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpre_inn_0 pre_p inn_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpre_inn_1 pre_p inn_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpre_inn_2 pre_p inn_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpre_inn_3 pre_p inn_gate pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* poly loads, about 15 kohm each for a gain near 8
-Xpre_load_n vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=45
-Xpre_load_p vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=45
+* poly loads, four segments a side to interleave
+Xpre_load_n_0 vdd load_n_1 vss sky130_fd_pr__res_high_po w=1.41 l=20    ; about 20 kohm a side for a gain near 10 to 12
+Xpre_load_n_1 load_n_1 load_n_2 vss sky130_fd_pr__res_high_po w=1.41 l=20
+Xpre_load_n_2 load_n_2 load_n_3 vss sky130_fd_pr__res_high_po w=1.41 l=20
+Xpre_load_n_3 load_n_3 pre_n vss sky130_fd_pr__res_high_po w=1.41 l=20
+Xpre_load_p_0 vdd load_p_1 vss sky130_fd_pr__res_high_po w=1.41 l=20
+Xpre_load_p_1 load_p_1 load_p_2 vss sky130_fd_pr__res_high_po w=1.41 l=20
+Xpre_load_p_2 load_p_2 load_p_3 vss sky130_fd_pr__res_high_po w=1.41 l=20
+Xpre_load_p_3 load_p_3 pre_p vss sky130_fd_pr__res_high_po w=1.41 l=20
 
 * STRONGARM LATCH
 Xsa_tail sa_tail clk_latch vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,6 +97,8 @@ Xsr_outb_nb out_b out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * WIRE LOADS
 * estimated wire loads
 Cw_tail_gate tail_gate vss 5f
+Cw_inp_gate inp_gate vss 5f
+Cw_inn_gate inn_gate vss 5f
 Cw_pre_tail pre_tail vss 3f
 Cw_pre_n pre_n vss 5f
 Cw_pre_p pre_p vss 5f

@@ -5,7 +5,7 @@ import pytest
 
 from runeye_meas import MeasurementError
 from runeye_meas.comparator import decision_delay, decisions_from_levels, switching_point
-from runeye_meas.dac import transfer_linearity
+from runeye_meas.dac import fine_coverage, rows_of_codes, saturation_margin, transfer_linearity
 from runeye_meas.samples import summarize
 from runeye_meas.table import read_figures, read_table
 
@@ -185,6 +185,122 @@ def test_dac_rejects_bad_input():
         transfer_linearity(np.array([0, 1, 3, 4]), np.arange(4.0))
     with pytest.raises(MeasurementError):
         transfer_linearity(codes, np.array([0, 1, 2, np.nan, 4, 5, 6, 7.0]))
+
+
+# DAC FINE TRIM
+# ss_cold figures of the interface: 0.912 uA rounding unit, widest step 2.59 uA, fine unit 0.228 uA
+ROUNDING = 0.912e-6
+WIDEST = 2.59e-6
+FINE_UNIT = 0.228e-6
+
+
+def test_fine_transfer_of_an_ideal_dac():
+    fine = np.arange(8)
+    difference = (2 * fine - 6) * FINE_UNIT
+    result = transfer_linearity(fine, difference)
+    assert result["step"] == pytest.approx(2 * FINE_UNIT)
+    assert difference[0] - difference[3] == pytest.approx(-6 * FINE_UNIT)
+    assert difference[7] - difference[3] == pytest.approx(8 * FINE_UNIT)
+
+
+def test_fine_coverage_known_answer():
+    coverage = fine_coverage(ROUNDING, WIDEST, -6 * FINE_UNIT, 8 * FINE_UNIT, FINE_UNIT, 2 * FINE_UNIT)
+    assert coverage["residual_low"] == pytest.approx(-1.678e-6)
+    assert coverage["residual_high"] == pytest.approx(0.912e-6)
+    assert coverage["margin_negative"] == pytest.approx(1.824e-6 - 1.678e-6)
+    assert coverage["margin_positive"] == pytest.approx(1.368e-6 - 0.912e-6)
+    assert coverage["reach_negative"] == pytest.approx(1.824e-6 - 1.678e-6 + FINE_UNIT)
+    assert coverage["reach_positive"] == pytest.approx(1.368e-6 - 0.912e-6 + FINE_UNIT)
+
+
+def test_fine_coverage_catches_a_halved_span():
+    coverage = fine_coverage(ROUNDING, WIDEST, -3 * FINE_UNIT, 4 * FINE_UNIT, FINE_UNIT / 2, FINE_UNIT)
+    assert coverage["margin_negative"] == pytest.approx(0.912e-6 - 1.678e-6)
+    assert coverage["margin_negative"] < 0
+    assert coverage["margin_positive"] < 0
+
+
+def test_fine_coverage_of_a_swapped_span_fails():
+    # a fine DAC whose always-on unit went to the replica side spans -2 to +1.5 units
+    swapped = fine_coverage(ROUNDING, WIDEST, -8 * FINE_UNIT, 6 * FINE_UNIT, FINE_UNIT, 2 * FINE_UNIT)
+    assert swapped["margin_negative"] < 0 < swapped["margin_positive"]
+    with pytest.raises(MeasurementError, match="below the zero trim"):
+        fine_coverage(ROUNDING, WIDEST, 8 * FINE_UNIT, -6 * FINE_UNIT, FINE_UNIT, 2 * FINE_UNIT)
+
+
+def test_fine_coverage_takes_the_widest_step_of_the_transfer():
+    codes = np.arange(64)
+    for wide, narrow in ((31, 15), (15, 31)):
+        steps = np.full(63, 2e-6)
+        steps[wide] += 0.59e-6
+        steps[narrow] -= 0.3e-6
+        output = np.concatenate(([-64e-6], -64e-6 + np.cumsum(steps)))
+        widest = transfer_linearity(codes, output)["largest_step"]
+        assert widest == pytest.approx(WIDEST)
+        coverage = fine_coverage(ROUNDING, widest, -6 * FINE_UNIT, 8 * FINE_UNIT, FINE_UNIT, 2 * FINE_UNIT)
+        assert coverage["residual_low"] == pytest.approx(-1.678e-6)
+
+
+def test_fine_coverage_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        fine_coverage(ROUNDING, np.nan, -1e-6, 1e-6, FINE_UNIT, 2 * FINE_UNIT)
+    with pytest.raises(MeasurementError):
+        fine_coverage(-ROUNDING, WIDEST, -1e-6, 1e-6, FINE_UNIT, 2 * FINE_UNIT)
+    with pytest.raises(MeasurementError):
+        fine_coverage(ROUNDING, WIDEST, -1e-6, 1e-6, 0.0, 2 * FINE_UNIT)
+
+
+@pytest.mark.parametrize("vsd, low", [([0.8, 0.59, 0.7], 1), ([0.59, 0.8, 0.7], 0), ([0.8, 0.7, 0.59], 2)])
+def test_saturation_margin_finds_the_least(vsd, low):
+    margin, index = saturation_margin(vsd, [0.27, 0.27, 0.27])
+    assert margin == pytest.approx(0.32)
+    assert index == low
+
+
+def test_saturation_margin_weighs_the_saturation_voltage():
+    # the larger drop is the tighter unit when its saturation voltage is higher still
+    margin, index = saturation_margin([0.6, 0.7], [0.13, 0.5])
+    assert index == 1
+    assert margin == pytest.approx(0.2)
+    margin, index = saturation_margin([0.7, 0.6], [0.5, 0.13])
+    assert index == 0
+
+
+def test_saturation_margin_out_of_saturation_is_negative():
+    margin, _ = saturation_margin([0.2], [0.27])
+    assert margin == pytest.approx(-0.07)
+
+
+def test_saturation_margin_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        saturation_margin([], [])
+    with pytest.raises(MeasurementError):
+        saturation_margin([0.5, np.nan], [0.2, 0.2])
+    with pytest.raises(MeasurementError):
+        saturation_margin([0.5, 0.6], [0.2])
+    with pytest.raises(MeasurementError):
+        saturation_margin([0.5], [-0.2])
+
+
+def test_rows_of_codes():
+    rows_of_codes(np.arange(8.0), 8)
+    with pytest.raises(MeasurementError, match="not all there"):
+        rows_of_codes(np.arange(7.0), 8)
+    with pytest.raises(MeasurementError, match="not all there"):
+        rows_of_codes([0, 1, 3, 2, 4, 5, 6, 7], 8)
+    with pytest.raises(MeasurementError, match="not all there"):
+        rows_of_codes([0, 1, 2, 2, 4, 5, 6, 7], 8)
+
+
+def test_fine_table_with_a_missing_code_fails():
+    table = read_table(CASES / "dac_fine_missing_code.txt", 8)
+    with pytest.raises(MeasurementError, match="not all there"):
+        rows_of_codes(table[:, 0], 8)
+
+
+def test_fine_table_garbled_fails():
+    with pytest.raises(MeasurementError, match="not a row of numbers"):
+        read_table(CASES / "dac_fine_garbled.txt", 8)
 
 
 # SAMPLES

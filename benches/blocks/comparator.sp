@@ -1,4 +1,4 @@
-Comparator input-referred offset, decision time, preamplifier gain and supply current
+Comparator input-referred offset, decision time, preamplifier gain, supply current and input capacitance
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * vcm comes from the corner, as the front end's out_cm_v at that corner
@@ -18,7 +18,7 @@ XBIAS ibias vbn vbs vbp aux 0 bias
 * Follower outputs: about 400 ohm and 60 fF each. The first decision takes the preamble input
 * and sets out to its sign, the second takes the trial input.
 VCM cm 0 {vcm}
-VDIFF diff 0 pwl(0 -50m 55n -50m 56n 0)
+VDIFF diff 0 dc 0 ac 1 pwl(0 -50m 55n -50m 56n 0)
 EINP inp_src cm diff 0 0.5
 EINN inn_src cm diff 0 -0.5
 RINP inp_src inp {rsource}
@@ -41,7 +41,7 @@ XCMP inp inn clk en out vbn vdd 0 comparator
 XOUTBUF out 0 0 vdig vdig out_buf sky130_fd_sc_hd__buf_1
 
 .control
-save v(out) v(clk) v(vdd) v(inp) v(inn) v(xcmp.pre_n) v(xcmp.pre_p) v(xcmp.pre_tail) i(VDD)
+save v(out) v(clk) v(vdd) v(inp) v(inn) v(inp_src) v(xcmp.pre_n) v(xcmp.pre_p) v(xcmp.pre_tail) i(VDD)
 set steps = 12
 
 * Vectors made before the first analysis live in the constant plot and outlast every run.
@@ -89,30 +89,45 @@ foreach preamble -50 50
 end
 
 * DECISION TIME, PREAMPLIFIER GAIN, SUPPLY CURRENT
-* 1 mV either side of the switching point, each after a decision of the other sign
+* 0.25 mV either side of the switching point, under a quarter of a fine step at every corner,
+* each after a decision of the other sign
 let low_v = (centre - 50) * 1e-3
 let high_v = (centre + 50) * 1e-3
-let above_v = (centre + 1) * 1e-3
-let below_v = (centre - 1) * 1e-3
+let above_v = (centre + 0.25) * 1e-3
+let below_v = (centre - 0.25) * 1e-3
 alter @vdiff[pwl] = [ 0 $&low_v 55e-9 $&low_v 56e-9 $&above_v ]
 tran 0.1n 100n
 let vdiff = v(inp) - v(inn)
 let pre_diff = v(xcmp.pre_p) - v(xcmp.pre_n)
 let idd = -i(VDD)
-wrdata rise.dat v(clk) v(out) vdiff pre_diff idd v(xcmp.pre_tail)
+wrdata rise.dat v(clk) v(out) vdiff pre_diff idd v(xcmp.pre_tail) v(xcmp.pre_n)
 alter @vdiff[pwl] = [ 0 $&high_v 55e-9 $&high_v 56e-9 $&below_v ]
 tran 0.1n 100n
 let vdiff = v(inp) - v(inn)
 let pre_diff = v(xcmp.pre_p) - v(xcmp.pre_n)
 let idd = -i(VDD)
-wrdata fall.dat v(clk) v(out) vdiff pre_diff idd v(xcmp.pre_tail)
+wrdata fall.dat v(clk) v(out) vdiff pre_diff idd v(xcmp.pre_tail) v(xcmp.pre_n)
+
+* INPUT CAPACITANCE
+* A differential input at 10 MHz with the latch in precharge, taken per side from the current
+* through the 400 ohm source less that of the 60 fF follower estimate. The operating point puts
+* the inputs at the common mode, so the preamplifier works as it does around a decision.
+echo "# en cin_f" > cin.txt
+ac lin 1 10e6 10e6
+let pin_current = (v(inp_src) - v(inp)) / @rinp[resistance] - j(2 * pi * frequency) * @cinp[capacitance] * v(inp)
+let cin = imag(pin_current / v(inp)) / (2 * pi * frequency)
+echo "1 $&cin" >> cin.txt
 
 * en low, clock still running
 alter vensrc dc = 0
+ac lin 1 10e6 10e6
+let pin_current = (v(inp_src) - v(inp)) / @rinp[resistance] - j(2 * pi * frequency) * @cinp[capacitance] * v(inp)
+let cin = imag(pin_current / v(inp)) / (2 * pi * frequency)
+echo "0 $&cin" >> cin.txt
 tran 0.1n 100n
 let vdiff = v(inp) - v(inn)
 let pre_diff = v(xcmp.pre_p) - v(xcmp.pre_n)
 let idd = -i(VDD)
-wrdata disabled.dat v(clk) v(out) vdiff pre_diff idd v(xcmp.pre_tail)
+wrdata disabled.dat v(clk) v(out) vdiff pre_diff idd v(xcmp.pre_tail) v(xcmp.pre_n)
 .endc
 .end

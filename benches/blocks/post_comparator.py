@@ -34,7 +34,7 @@ print_figure("offset_mv", 0.5 * (points[-50] + points[50]))
 print_figure("hysteresis_mv", points[50] - points[-50])
 
 # DECISION TIME, GAIN, CURRENT
-names = ["clk", "out", "vdiff", "pre_diff", "idd", "tail"]
+names = ["clk", "out", "vdiff", "pre_diff", "idd", "tail", "pre_level"]
 rise = read_wrdata(run / "rise.dat", names)
 fall = read_wrdata(run / "fall.dat", names)
 disabled = read_wrdata(run / "disabled.dat", names)
@@ -48,9 +48,17 @@ def settled(data, name):
 
 
 step = settled(rise, "vdiff") - settled(fall, "vdiff")
-if step < 1e-3:
-    raise MeasurementError(f"the two trial inputs differ by {step * 1e3:.3g} mV, not 2 mV")
+if not 0.4e-3 < step < 0.6e-3:
+    raise MeasurementError(f"the two trial inputs differ by {step * 1e3:.3g} mV, not 0.5 mV")
 print_figure("preamp_gain", (settled(rise, "pre_diff") - settled(fall, "pre_diff")) / step)
 print_figure("tail_v", settled(rise, "tail"))
+print_figure("pre_level_v", settled(rise, "pre_level"))
 print_figure("idd_en_ua", window_mean(rise["x"], rise["idd"], *PERIOD), 1e6)
 print_figure("idd_off_ua", window_mean(disabled["x"], disabled["idd"], *PERIOD), 1e6)
+
+# INPUT CAPACITANCE PER SIDE
+capacitance = read_table(run / "cin.txt", 2)
+if sorted(capacitance[:, 0].tolist()) != [0, 1]:
+    raise MeasurementError("cin.txt: needs one row with en high and one with en low")
+for enabled, name in ((1, "cin_en_ff"), (0, "cin_off_ff")):
+    print_figure(name, capacitance[capacitance[:, 0] == enabled][0, 1], 1e15)

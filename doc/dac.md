@@ -1,43 +1,54 @@
 # Trim DAC
 
-The trim DAC is a 6-bit binary current-steering DAC. It sources current from vdd into the two RGC inputs. The code sets how much of a fixed 64 units of current goes to the signal side and how much to the replica side. The block contains 65 identical PMOS unit sources (sky130_fd_pr__pfet_01v8 w=1 l=4) that share the gate bias `vbp` and carry about 1 uA each:
+The trim DAC is a current-steering DAC with a 6-bit coarse part and a 3-bit fine part. It sources current from vdd into the two RGC inputs, and each code bit steers its units either to the signal side (`iout_sig`) or to the replica side (`iout_rep`). Every unit shares the gate bias `vbp`.
 
-- 63 units form the bits. Bit k has 2^k units, written as separate instances so that every unit draws its own mismatch. The units of one bit join at a sum node, and a PMOS switch pair steers that node to `iout_sig` when the bit is 1 and to `iout_rep` when it is 0.
-- One unit is always on and goes straight to `iout_rep`.
-- One half-step unit goes to `iout_rep` while `cal` is high and is dumped to vss while `cal` is low. It is on only during calibration and rounds the SAR search.
+- Coarse part. 63 units of about 1 uA (sky130_fd_pr__pfet_01v8 w=1 l=4) form bits d0 to d5, with 2^k units in bit k, and one more always-on unit goes straight to `iout_rep`.
+- Fine part. 7 units of a quarter of the coarse unit form bits f0 to f2 (1, 2 and 4 units), and one more always-on fine unit goes straight to `iout_sig`.
+- Rounding units. One coarse unit goes to `iout_rep` while `round_coarse` is high, and one fine unit while `round_fine` is high. Each is dumped to vss while its control is low.
+- Test units. Five fine units (1.25 uA) go to `iout_sig` while `test` is high and are dumped to vss while it is low.
 
-With Iu the unit current and c the code on d5..d0, the outputs are:
+Every unit is a separate instance, so that each draws its own mismatch. With Iu the coarse unit current, c the coarse code and f the fine code, the differential current is
 
-| cal | iout_sig | iout_rep | iout_sig - iout_rep |
-|-----|----------|----------|---------------------|
-| 0 | c Iu | (64 - c) Iu | (2c - 64) Iu |
-| 1 | c Iu | (65 - c) Iu | (2c - 65) Iu |
+    I(iout_sig) - I(iout_rep) = (2c - 64) Iu + (2f - 6) Iu/4 - Iu round_coarse - (Iu/4) round_fine + (5/4) Iu test
 
-At code 32 with cal low each side receives 32 units. One code step moves the differential current by 2 Iu, and `cal` moves it by Iu.
+The zero trim is coarse 32 with fine 3. One coarse step moves the differential current by 2 Iu and one fine step by Iu/2. About the zero trim the fine code spans -1.5 Iu (fine 0) to +2 Iu (fine 7).
+
+The calibration FSM searches the coarse code with `round_coarse` high, so that the search rounds rather than truncates, and then searches the fine code with `round_fine` high in its place. Both rounding units are off after `done`. `test` is for the loss-of-signal trim and is held low for now.
 
 ## Ports
 
 | Port | Direction | Description |
 |------|-----------|-------------|
-| d0..d5 | in | Code, d5 is the MSB. Driven by kit buffers, 0 to vdd |
-| cal | in | High during calibration, steers the half-step unit to iout_rep |
+| d0..d5 | in | Coarse code, d5 is the MSB. Driven by kit buffers, 0 to vdd |
+| f0..f2 | in | Fine code, f2 is the MSB |
+| round_coarse | in | High steers the coarse rounding unit to iout_rep, low dumps it |
+| round_fine | in | High steers the fine rounding unit to iout_rep, low dumps it |
+| test | in | High steers the five test units to iout_sig, low dumps them |
 | iout_sig | out | Current into the signal RGC input |
 | iout_rep | out | Current into the replica RGC input |
 | vbp | in | Unit gate bias from the bias block |
 | vdd, vss | supply | 1.8 V supply and ground |
 
-The subcircuit line is `.subckt dac d0 d1 d2 d3 d4 d5 cal iout_sig iout_rep vbp vdd vss`.
+The subcircuit line is `.subckt dac d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine test iout_sig iout_rep vbp vdd vss`.
 
 ## Bias
 
-`vbp` comes from 8 instances of the same unit device (pfet_01v8 w=1 l=4) in the bias block, diode-connected with source and body at vdd and fed 8 uA from `vbn`. The units mirror one eighth of that each. With the bias block's own mirrors the unit current comes out 3 % low at tt and 9 % low at ss_cold (table below), which scales the trim step and the range by the same factor.
+`vbp` comes from 8 instances of the coarse unit device in the bias block, diode-connected with source and body at vdd and fed 8 uA from `vbn`. With the bias block's own mirrors the coarse unit comes out 3 % low at tt and 9 % low at ss_cold (table below), which scales every step, the rounding and test currents and the range by the same factor. The fine units sit on the same `vbp`, so the fine to coarse ratio does not depend on the bias.
 
 ## Sizes
 
-- Units, w=1 l=4. The large overdrive keeps the noise current of the units low, and the long channel gives good matching and output resistance.
-- Steering switches, pfet_01v8_lvt l=0.35 (the shortest LVT length), w = 0.42, 0.42, 0.42, 0.5, 1 and 2 for bits 0 to 5, and w=0.42 for the half-step pair. Their bodies are at vdd. A standard-threshold switch with its gate at 0 V needs its source near 1.2 V at ss_cold to pass 32 uA, which leaves the units almost no headroom (see the design failure notes). With LVT switches the highest sum node stays near 1.06 V at ss_cold.
-- Drivers, two minimum inverters per bit (nfet w=0.42, pfet w=0.84, l=0.15). The first inverter drives the signal switch gate (low when the bit is 1), the second drives the replica switch gate. On a rising bit the signal switch turns on before the replica switch turns off, and on a falling bit both are briefly off.
-- Estimated wire loads: 10 fF on each output, 30 fF on vbp and 1 to 14 fF on the sum nodes.
+| Devices | Size | Reason |
+|---------|------|--------|
+| Coarse units | pfet_01v8 w=1 l=4 | About 0.3 V overdrive for a low noise current, long for matching and output resistance |
+| Fine units | four pfet_01v8 w=1.12 l=4 in series | A quarter of the coarse unit at every corner. The segments have the coarse unit's length, so the ratio follows temperature, and w=1.12 makes up for the body effect of the lower segments |
+| Coarse switches | pfet_01v8_lvt l=0.35, w = 0.42, 0.42, 0.42, 0.5, 1 and 2 for bits 0 to 5 | LVT because a standard pfet would need its source near 1.2 V at ss_cold to pass 32 uA. Widths grow with the bit current |
+| Fine, rounding and test switches | pfet_01v8_lvt w=0.42 l=0.35 | At most 1.25 uA each, the minimum LVT size |
+| Dump switches | pfet_01v8_lvt w=0.42 l=0.35, drain at vss | The sum node sits one LVT threshold above vss, below its steered level, so the unit stays saturated |
+| Drivers | two minimum inverters per bit (nfet w=0.42, pfet w=0.84, l=0.15) | The first drives the signal (or replica, for the rounding units) switch, the second the other switch |
+
+The fine unit is a stack because a single w=1 l=16 device, the first cut, fell well under a quarter of the coarse unit at the cold corners (design failure note "Single long fine unit fell short of a quarter"). In the stack the bottom segment, whose drain is the unit's output, carries the unit's name. The switch bodies are at vdd. On a rising bit the signal switch turns on before the replica switch turns off, and on a falling bit both are briefly off.
+
+Estimated wire loads: 10 fF on each output, 30 fF on vbp and 1 to 14 fF on the sum nodes.
 
 ## Testbench
 
@@ -45,86 +56,124 @@ The subcircuit line is `.subckt dac d0 d1 d2 d3 d4 d5 cal iout_sig iout_rep vbp 
 
 - `vbp` comes from the `bias` block with its 20 uA reference.
 - The outputs drive the real `rgc_core` inputs, with the photodiode model on `in_sig` and the gain stage on the RGC outputs, through zero-volt sources that read the currents. The outputs therefore sit at the corner's RGC input level (`in_sig_v`, 0.66 to 0.73 V).
-- The code and `cal` come through `sky130_fd_sc_hd__buf_2` cells.
-- The static transfer is 128 operating points, all 64 codes with `cal` low and high. The step is the endpoint slope of the differential current with `cal` low, and DNL and INL are taken against it, in steps. The half step is the change of `iout_rep` when `cal` rises, at code 32.
-- The noise of `iout_sig` and of `iout_sig - iout_rep` at code 32 (`cal` low) is integrated from 2.5 kHz to 250 MHz, with the bias block's noise included.
+- Every control comes through a `sky130_fd_sc_hd__buf_2` cell.
+- The coarse transfer is 64 operating points with fine 3 and the rounding and test units off. The step is the endpoint slope of the differential current, DNL and INL are taken against it in steps, and the unit is the change of `iout_sig` over the codes divided by 63.
+- The fine transfer is fine codes 0 to 7 at coarse 32, taken the same way. `fine_ratio` is the fine unit over the coarse unit, and the span is the differential current at fine 0 and fine 7 less that at fine 3.
+- At the zero trim each of `round_coarse`, `round_fine` and `test` is raised alone. Each current is the change of the output it steers to, and `control_leak_na` is the largest change of the other output.
+- One unit of each group (and the bottom segment of each fine unit) has its source-drain and saturation voltages read with every control low and with every control high. `unit_margin_v` is the least difference.
+- The noise of `iout_sig` and of `iout_sig - iout_rep` at the zero trim is integrated from 2.5 kHz to 250 MHz, with the bias block's noise included.
+- The fine span is checked against the residual of the coarse search (below).
 
-## Static transfer
+## Coarse transfer
 
 With nominal devices (`make blocks`, schematic):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|----|---------|--------|---------|--------|
-| Output level `in_sig` (V) | 0.709 | 0.691 | 0.661 | 0.732 | 0.715 |
-| Unit current (uA) | 0.967 | 0.912 | 0.932 | 1.002 | 0.996 |
-| Differential step (uA) | 1.934 | 1.824 | 1.864 | 2.003 | 1.992 |
+| Output level `in_sig` (V) | 0.709 | 0.692 | 0.661 | 0.732 | 0.715 |
+| Coarse unit (uA) | 0.967 | 0.912 | 0.932 | 1.002 | 0.996 |
+| Coarse step (uA) | 1.934 | 1.824 | 1.864 | 2.003 | 1.992 |
 | Largest DNL (steps) | -0.006 | -0.009 | -0.009 | -0.007 | -0.007 |
-| Largest INL (steps) | -0.005 | +0.007 | +0.007 | -0.005 | -0.004 |
-| Differential at code 32, cal low / high (uA) | -0.008 / -0.976 | -0.007 / -0.920 | -0.007 / -0.941 | -0.009 / -1.012 | -0.008 / -1.005 |
-| Half step (uA) | 0.968 | 0.914 | 0.934 | 1.003 | 0.997 |
-| Highest sum node (V) | 0.977 | 1.058 | 0.984 | 0.962 | 0.942 |
-| Supply current at code 32 (uA) | 62.9 | 59.3 | 60.6 | 65.1 | 65.7 |
+| Largest INL (steps) | +0.005 | +0.007 | -0.007 | -0.005 | -0.005 |
+| Differential at the zero trim (uA) | -0.008 | -0.006 | -0.007 | -0.009 | -0.008 |
+| Coarse rounding unit (uA) | 0.968 | 0.914 | 0.934 | 1.003 | 0.997 |
 
-The transfer is monotonic at every corner. The residual -8 nA at code 32 comes from the always-on unit, whose drain sits at the output rather than at a sum node.
+The transfer is monotonic at every corner. The residual few nA at the zero trim come from the always-on units, whose drains sit at the outputs rather than at sum nodes.
+
+## Fine transfer, rounding and test units
+
+With nominal devices (`make blocks`, schematic):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|--------|----|---------|--------|---------|--------|
+| Fine unit (uA) | 0.243 | 0.228 | 0.237 | 0.248 | 0.251 |
+| Fine unit over coarse unit | 0.2510 | 0.2502 | 0.2544 | 0.2480 | 0.2518 |
+| Fine step (uA) | 0.485 | 0.456 | 0.474 | 0.497 | 0.502 |
+| Largest fine DNL (fine steps) | -0.0003 | -0.0006 | -0.0005 | -0.0003 | -0.0002 |
+| Fine span about the zero trim (uA) | -1.456 to +1.942 | -1.369 to +1.825 | -1.423 to +1.897 | -1.491 to +1.987 | -1.505 to +2.006 |
+| Fine rounding unit (uA) | 0.243 | 0.228 | 0.237 | 0.248 | 0.251 |
+| Test current (uA) | 1.213 | 1.141 | 1.185 | 1.242 | 1.254 |
+
+The fine transfer is monotonic at every corner, and no control moves the other output (`control_leak_na` is 0 within the 0.1 nA resolution of the printed output currents).
+
+## Headroom and supply current
+
+With nominal devices (`make blocks`, schematic):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|--------|----|---------|--------|---------|--------|
+| Highest sum node (V) | 0.977 | 1.058 | 0.985 | 0.962 | 0.942 |
+| Least unit saturation margin (V) | 0.520 | 0.325 | 0.316 | 0.723 | 0.666 |
+| Supply current at the zero trim (uA) | 66.3 | 62.5 | 64.0 | 68.6 | 69.9 |
+
+The highest sum node is that of bit 3 (ss corners), bit 4 (tt) or bit 5 (ff corners). Over the 20 samples at ss_cold the least saturation margin is 0.277 V and the highest sum node 1.103 V. The supply current counts every unit, including the dumped rounding and test units.
 
 ## Mismatch
 
-Twenty fixed-seed samples (seeds 1 to 20) at tt and at ss_cold (`make blocks`, schematic):
+Twenty fixed-seed samples (seeds 1 to 20) at tt and at ss_cold (`make blocks`, schematic, summary of the `dac` samples):
 
 | Figure | tt | ss_cold |
 |--------|----|---------|
-| Unit current, mean and sigma (uA) | 0.970, 0.039 | 0.915, 0.042 |
-| Unit current, range (uA) | 0.903 to 1.056 | 0.843 to 1.008 |
-| Differential at code 32, sigma (uA) | 0.19 | 0.20 |
-| Differential at code 32, range (uA) | -0.28 to +0.39 | -0.30 to +0.42 |
-| Largest DNL, range over samples (steps) | -0.29 to +0.42 | -0.32 to +0.48 |
-| Largest INL, range over samples (steps) | -0.18 to +0.24 | -0.19 to +0.27 |
-| Smallest and largest single step (uA) | 1.34 and 2.65 | 1.21 and 2.59 |
-| Half step, range (uA) | 0.90 to 1.03 | 0.84 to 0.98 |
+| Coarse unit, mean and sigma (uA) | 0.970, 0.039 | 0.915, 0.042 |
+| Differential at the zero trim, sigma and range (uA) | 0.19, -0.28 to +0.40 | 0.20, -0.29 to +0.43 |
+| Largest coarse DNL, range over samples (steps) | -0.29 to +0.42 | -0.32 to +0.48 |
+| Largest coarse INL, range over samples (steps) | -0.24 to +0.18 | -0.21 to +0.27 |
+| Smallest and largest coarse step (uA) | 1.34 and 2.66 | 1.21 and 2.59 |
+| Coarse rounding unit, range (uA) | 0.90 to 1.03 | 0.84 to 0.98 |
+| Fine unit over coarse unit, range | 0.2493 to 0.2531 | 0.2480 to 0.2524 |
+| Fine unit, range (uA) | 0.226 to 0.265 | 0.210 to 0.252 |
+| Largest fine DNL, range over samples (fine steps) | -0.042 to +0.039 | -0.049 to +0.044 |
+| Fine rounding unit, range (uA) | 0.225 to 0.268 | 0.209 to 0.256 |
+| Test current, range (uA) | 1.12 to 1.33 | 1.04 to 1.27 |
+| Least unit saturation margin (V) | 0.482 | 0.277 |
 
-All 40 samples are monotonic. The spread of the unit current between samples moves every unit together, so it scales the step but does not enter DNL or INL, which each sample takes against its own step.
+All 40 samples are monotonic in both parts. The spread of the coarse unit between samples comes mostly from the bias block's diode and moves every unit together, so it scales the steps but does not enter DNL or INL, which each sample takes against its own step. The fine unit stays within 1 % of a quarter of the coarse unit at ss_cold and within 1.3 % at tt in every sample. The largest coarse INL is the larger of its two signed extremes, which a major-carry error makes nearly equal, so its sign in the table means little.
+
+## Fine span against the coarse residual
+
+The coarse search with its rounding unit on stops with a residual r between the rounding unit's current less the widest coarse step and the rounding unit's current. The fine trim cancels r by adding -r, so its span must reach the widest step less the rounding current upwards and the rounding current downwards. `post_dac.py` prints, for each sample, the residual range and the two margins (`fine_margin_neg_ua` upwards, against the most negative residual, and `fine_margin_pos_ua` downwards), positive where the span reaches.
+
+The fine search rounds too, and leaves its own residual between the fine rounding current less a fine step and the fine rounding current. A fine search that ends at fine 7 or fine 0 still meets that bound a little beyond the span's end, by about one fine unit. `fine_reach_neg_ua` and `fine_reach_pos_ua` add that to the margins.
+
+Over the 20 samples (`make blocks`, schematic, summary of the `dac` samples):
+
+| Figure | tt | ss_cold |
+|--------|----|---------|
+| Residual range of the coarse search (uA) | -1.706 to +1.033 | -1.698 to +0.983 |
+| Fine span, lowest upper end (uA) | +1.804 | +1.676 |
+| Fine span, highest lower end (uA) | -1.357 | -1.260 |
+| Least margin upwards (uA) | 0.173 | 0.059 |
+| Least margin downwards (uA) | 0.439 | 0.404 |
+| Least reach upwards, with the fine rounding (uA) | 0.413 | 0.284 |
+| Least reach downwards, with the fine rounding (uA) | 0.669 | 0.616 |
+
+The span covers the residual in every sample at both corners. The tight side is upwards at ss_cold, in the sample whose widest coarse step is 2.59 uA (coarse DNL +0.48), where the span's end lies 0.059 uA past the residual and the fine search's rounding adds another 0.23 uA. A coarse step wider by a further 0.06 uA (about 0.03 steps of DNL) would take the span's end inside the residual, and the fine search would then still land within its own rounding bound for another 0.23 uA.
 
 ## Noise
 
-At code 32 the noise current of `iout_sig` is 46 nA rms at tt and 44 nA at ss_cold (2.5 kHz to 250 MHz). That of `iout_sig - iout_rep` is lower, 37 nA at tt and 33 nA at ss_cold, because the noise of `vbp` moves both outputs together and cancels in the difference. Over the corners the differential figure lies between 33 and 42 nA (ff_hot), and over the 20 mismatch samples it stays within 1 nA of the nominal figure.
+At the zero trim the noise current of `iout_sig` is 44.5 nA rms at tt and 42.4 nA at ss_cold (2.5 kHz to 250 MHz). That of `iout_sig - iout_rep` is lower, 38.7 nA at tt and 34.6 nA at ss_cold, because the noise of `vbp` moves both outputs together and cancels in the difference. Over the corners the differential figure lies between 34.6 nA (ss_cold) and 43.6 nA (ff_hot), and over the 20 samples at each corner it stays within 1 nA of the nominal figure. The figures are those of the whole DAC, with the fine, rounding and test units in place.
 
-These noise figures were run again after the sweep was corrected (design failure note "Noise integrated to 224 MHz, not 250 MHz"), with the DAC part of `make blocks` alone: `signoff sim benches/blocks/blocks.toml dac` at the five corners, and with `--corner tt,ss_cold --samples 20` (schematic). The static figures above did not change.
+## Residual after trim and the stretch row
 
-## Offset after trim and the stretch row
+The specification's stretch row asks for at most 5 mV of output offset after trim, worst of 20 mismatch samples at tt and at ss_cold. With the fine trim the residual before noise has two parts.
 
-The specification's stretch row asks for at most 5 mV of output offset after trim, worst of 20 mismatch samples at tt and ss_cold. The sign-off run (`signoff run signoff/runeye.toml`, extracted core with the other blocks schematic) gives 4.9 mV at tt and 6.2 mV at ss_cold, so the row is missed at ss_cold. The first cut, all schematic, gave 5.5 and 7.2 mV. No design change is made here. This section sets out what the residual is made of at ss_cold and what would bring it to 5 mV.
+- The fine rounding bound. The fine search stops with a residual between the fine rounding unit's current less a fine step and the fine rounding unit's current, so within about one fine unit either way, and the residual at the output is that times the transimpedance. With the DC transimpedance of the `transfer` bench (run D of the datasheet, extracted core, 3.713 kohm at tt and 5.143 kohm at ss_cold), one coarse unit is 3.6 mV at tt and 4.7 mV at ss_cold with nominal devices, and 4.3 to 5.2 mV over the samples at ss_cold. One fine unit is a quarter of that, 0.90 mV at tt and 1.17 mV at ss_cold with nominal devices. Over the 20 samples the fine rounding unit reaches 0.268 uA at tt and 0.256 uA at ss_cold, which puts the bound at 1.00 mV and 1.32 mV. The fine DNL of at most 0.05 fine steps moves it by less than that spread.
+- The comparator's offset, which adds in full because the comparator reads the front end's outputs. Its worst of 40 samples is -1.95 mV at tt and -1.84 mV at ss_cold (comparator note).
 
-The search rounds: one code step moves the differential input current by 2 Iu, and the half-step unit makes the search stop within Iu of the balance. Before the comparator's offset is added, the residual can therefore reach Iu times the transimpedance. With the design's 1 uA unit and 74.2 dBOhm at ss_cold (5.1 kohm, `ac` bench of the sign-off run) that is 5.1 mV. With the 0.912 uA that the bias block gives at ss_cold it is 4.7 mV, and 4.3 to 5.2 mV over the 20 samples. Where a step is wider than the average (DNL of up to +0.48 at ss_cold), the bound grows in proportion, to about 6.6 mV around the widest step of 2.59 uA.
+| Part | tt | ss_cold |
+|------|----|---------|
+| Fine rounding bound, worst of 20 samples | 1.00 mV | 1.32 mV |
+| Comparator offset, worst of 40 samples | 1.95 mV | 1.84 mV |
+| Sum | 2.95 mV | 3.16 mV |
+| Stretch row | 5 mV | 5 mV |
 
-The comparator reads the front end's outputs, so its offset adds in full. Its sigma is 1.52 mV at ss_cold (comparator note), and the worst of 20 normal samples lies about 2.2 sigma out, about 3.3 mV. Rounding and comparator together give about 8 mV at worst, consistent with the 6.2 mV of the sign-off run and the 7.2 mV of the first cut, whose samples happened to come closer to that bound. Noise is not in that figure, because ngspice devices are silent in transient. As an estimate from `.noise`, the 121 nA rms input noise at tt (sign-off run) times the transimpedance is about 0.45 mV rms at the comparator input.
-
-Reaching 5 mV at ss_cold needs the rounding bound plus the comparator's worst below 5 mV. With the present comparator (3.3 mV) the rounding must stay under about 1.7 mV, which is a unit near 0.3 uA, or 0.25 uA to allow for DNL. The options, with their costs at ss_cold:
-
-| Change | Rounding bound | Comparator, worst of 20 | Total | Trim range (differential) | Cycles | Gate area of the unit sources | DAC noise at code 32 |
-|--------|------|------|------|------|------|------|------|
-| Present: 6 bits, 1 uA units | 4.7 mV | 3.3 mV | 8.0 mV | -58 to +57 uA | 25 | 65 x 4 um2 = 260 um2 | 31 nA |
-| 7 bits, 0.5 uA units (w=1 l=8), same range | 2.3 mV | 3.3 mV | 5.6 mV | same | 27 | 129 x 8 um2 = 1030 um2 | about the same |
-| 6 bits, 0.25 uA units (w=1 l=16), a quarter of the range | 1.2 mV | 3.3 mV | 4.5 mV | about +-15 uA | 25 | 65 x 16 um2 = 1040 um2 | about half |
-| 6-bit DAC as now plus a 3-bit fine DAC of 0.25 uA units | 1.2 mV | 3.3 mV | 4.5 mV | same | 31 | 260 + 8 x 16 um2 = 390 um2 | slightly higher |
-| Present DAC, comparator offset halved | 4.7 mV | 1.7 mV | 6.4 mV | same | 25 | unchanged | unchanged |
-| 7 bits, 0.5 uA units, comparator offset halved | 2.3 mV | 1.7 mV | 4.0 mV | same | 27 | 1030 um2 | about the same |
-
-Notes on the table:
-
-- The finer units keep today's overdrive by a longer channel, which also keeps DNL in steps near today's. The noise of the units at a given overdrive follows their total current, so 7 bits of 0.5 uA leave it unchanged and a quarter of the range halves it.
-- A quarter of the range still covers the untrimmed offset of the sign-off run (25.7 mV at ss_cold, about 5 uA at the input) almost three times, but it would no longer trim a photodiode leakage or a systematic input current of more than about 15 uA. The calibration over the trim range in the crossings note uses +-25 and +-50 uA.
-- The fine DAC needs a full scale of at least one coarse step with mismatch (2.6 uA at ss_cold). Seven units of 0.25 uA give 3.5 uA differential, and an eighth becomes the half-step unit in place of today's 1 uA one.
-- The input pair accounts for about 1.2 mV of the comparator's 1.52 mV. Halving the offset needs at least four times the pair's area (160 um2 a side, four times the load on the followers) with larger loads, or an offset-storage phase, which adds cycles and charge injection.
-- Every option that adds bits changes the FSM, its d_cosim wrapper, the `dac` and `runeye` ports and the FSM's tests. All stay well within the 64 cycles of the specification.
-
-A lower-offset comparator alone does not reach 5 mV, because the rounding of the present step already takes 4.7 mV. The two cheapest paths are the fine DAC (about 50 % more unit area and 6 more cycles) and a quarter of the range (four times the unit area, half the noise, and a range of +-15 uA).
+The two parts come from separate block testbenches, so the sum is a bound built from each part's worst sample, not a figure of the whole circuit. Noise is not in it, because ngspice devices are silent in transient. The whole-circuit figure of the stretch row comes from the sign-off run, with the FSM searching both codes.
 
 ## Not run
 
-The block testbenches used while the DAC was designed are not in the repository, and the figures they gave are not repeated here. The following were not rerun with the committed testbench:
+The following were not run with the committed testbench:
 
 - Settling and glitch charge after a code change, and the output capacitance of each port.
-- The saturation margin of each unit, and the sum node voltages' dependence on the output level.
 - Transients with mismatch, and mismatch at ss_hot, ff_cold and ff_hot.
-- Supply and substrate coupling, and the start-up of `vbp`.
+- Supply and substrate coupling, and the start-up of `vbp` with the added fine units' gate area on it.
 - Layout and extracted parasitics. The wire loads are estimates.
