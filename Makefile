@@ -39,13 +39,13 @@ signoff: setup layout model
 	signoff run signoff/rgc_core.toml
 	signoff run $(CONFIG)
 
-# DESIGN REVIEW RUNS: rounding either side of half a step, headroom at every corner,
-# noise by source at tt and ff_hot
+# DESIGN REVIEW RUNS: rounding either side of a fine threshold (0.25 uA) and of a coarse one
+# (1 uA), headroom at every corner, noise by source at tt and ff_hot
 review: setup layout
 	mkdir -p build/review
-	for corner in tt ss_cold; do for input in 0.7 1.3; do \
-	  signoff sim $(CONFIG) cal --corner $$corner --samples 0 --at input_ua=$$input | head -n 1; done; done \
-	  | tee build/review/rounding.log
+	signoff sim $(CONFIG) cal --corner tt,ss_cold --samples 0 --at input_ua=0.2,0.3,0.7,1.3 -j 4 \
+	  --out build/review/rounding > build/review/rounding.log 2>&1 || { cat build/review/rounding.log; exit 1; }
+	grep '^cal ' build/review/rounding.log
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  signoff sim $(CONFIG) ac --corner $$corner | head -n 1; done | tee build/review/headroom.log
 	for corner in tt ff_hot; do \

@@ -23,7 +23,8 @@ IPD 0 pd dc {input_ua * 1u}
 .control
 save v(vdd) v(outp) v(outn) v(in_sig) v(xdut.xcore.gate_sig) v(xload.tail) v(clk_buf) v(rst_buf) v(done) i(VDD)
 + v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(f0) v(f1) v(f2)
-tran 0.2n 2.45u
+* Steps are capped between edges, and ngspice shortens them at every clock and data edge.
+tran 0.2n 2.45u 0 1n
 let vdiff = v(outp) - v(outn)
 let rb_drop = v(vdd) - v(xdut.xcore.gate_sig)
 let out_cm = 0.5 * (v(outp) + v(outn))

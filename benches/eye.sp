@@ -17,7 +17,8 @@ VDIG vdig 0 {vdd}
 
 .control
 save v(vdd) v(outp) v(outn) v(done) v(in_sig) v(xdut.xcore.gate_sig) v(xload.tail)
-tran 10p 2.7u 0 100p
+* Steps are capped between edges, and ngspice shortens them at every clock and data edge.
+tran 10p 2.7u 0 250p
 let vdiff = v(outp) - v(outn)
 let rb_drop = v(vdd) - v(xdut.xcore.gate_sig)
 let out_cm = 0.5 * (v(outp) + v(outn))

@@ -25,7 +25,8 @@ SAMPLES = 20
 DPI = 100
 SIZE_LIMIT = 80_000
 
-CAL_NAMES = ["vdiff", "clk", "rst", "done", "idd"] + OPERATING_POINTS + ["d0", "d1", "d2", "d3", "d4", "d5"]
+CAL_NAMES = (["vdiff", "clk", "rst", "done", "idd"] + OPERATING_POINTS + ["cmp_clk"]
+             + [f"d{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(3)])
 EYE_NAMES = ["vdiff", "done"] + OPERATING_POINTS
 
 
@@ -138,7 +139,9 @@ def plot_eye(run, corner, eye_pct, path):
 # CALIBRATION
 def code_of(data):
     threshold = 0.5 * np.max(data["clk"])
-    return sum((data[f"d{bit}"] > threshold).astype(int) << bit for bit in range(6))
+    coarse = sum((data[f"d{bit}"] > threshold).astype(int) << bit for bit in range(6))
+    fine = sum((data[f"f{bit}"] > threshold).astype(int) << bit for bit in range(3))
+    return coarse + (fine - 3) / 4
 
 
 def plot_calibration(run, values, out):
@@ -156,8 +159,8 @@ def plot_calibration(run, values, out):
     offset.set_ylim(-60, 60)
     offset.set_ylabel("outp - outn (mV)")
     offset.legend(fontsize=7, loc="upper right")
-    offset.set_title("Power-up calibration at tt", fontsize=10)
-    code.set_ylabel("code")
+    offset.set_title("Calibration at a wake at tt", fontsize=10)
+    code.set_ylabel("code (coarse steps)")
     code.set_ylim(-2, 66)
     t = nominal["x"] * 1e6
     clock.plot(t, nominal["clk"], lw=0.4, color="0.6", label="clk")
@@ -166,7 +169,7 @@ def plot_calibration(run, values, out):
     clock.set_ylabel("V")
     clock.set_xlabel("time (us)")
     clock.legend(fontsize=7, loc="upper left", ncol=3)
-    clock.set_xlim(0.9, 3.0)
+    clock.set_xlim(0.0, 2.45)
     save(figure, out / "datasheet_calibration.png")
     return index
 
