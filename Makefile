@@ -81,6 +81,7 @@ layout-caps: layout
 .PHONY: blocks crossings range
 BLOCKS := benches/blocks/blocks.toml
 CROSSINGS := benches/crossings.toml
+RANGE := benches/range.toml
 
 blocks: setup
 	mkdir -p build/blocks
@@ -104,7 +105,7 @@ crossings: setup layout
 
 range: setup layout
 	mkdir -p build/range
-	signoff sim $(CONFIG) cal --corner tt,ss_cold,ff_hot --samples 0 --at input_ua=-50,-25,25,50 -j 3 \
+	signoff sim $(RANGE) cal --corner tt,ss_cold,ff_hot --samples 0 --at input_ua=-50,-25,25,50 -j 3 \
 	  --out build/range/sim > build/range/run.log 2>&1 || { cat build/range/run.log; exit 1; }
 	cat build/range/run.log
 

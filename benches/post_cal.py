@@ -14,6 +14,7 @@ T_HOLD = 2.15e-6      # reset asserted again, as in the deck
 UNTRIMMED_WINDOW = (T_HOLD + 150e-9, T_HOLD + 290e-9)
 STROBES = 9           # six coarse and three fine comparisons
 STROBE_LEAD = 1e-9    # the output is read this long before each strobe
+LANDING_SPAN = 8      # fine steps of untrimmed offset within which the landing is judged
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -57,17 +58,19 @@ print_figure("idd_ma", window_mean(t, data["idd"], start, stop), 1e3)
 
 # LANDING, nominal devices only
 # The fine search's three trials give the fine step at this corner, and the untrimmed
-# offset in fine steps gives the code that the search should end on. With mismatch the
-# coarse steps differ from four fine steps, so no expected code is claimed there.
-if not os.environ.get("SIGNOFF_SEED"):
-    strobes = rising_edges(t, data["cmp_clk"], vdd / 2)
-    strobes = strobes[strobes < done_at]
-    if len(strobes) != STROBES:
-        raise MeasurementError(f"{len(strobes)} comparator strobes before done, {STROBES} expected")
-    fine_trials = strobes[-3:]
-    codes = [code_at(at - STROBE_LEAD)[1] for at in fine_trials]
-    step = fine_step(codes, values_before(t, data["vdiff"], fine_trials, STROBE_LEAD))
-    print_figure("fine_step_mv", step, 1e3)
+# offset in fine steps gives the code that the search should end on. With mismatch, or
+# with an untrimmed offset of more than two coarse steps, a coarse step is no longer four
+# fine ones to within a fine step, so no expected code is claimed there and a row that
+# asks for one finds no figure.
+strobes = rising_edges(t, data["cmp_clk"], vdd / 2)
+strobes = strobes[strobes < done_at]
+if len(strobes) != STROBES:
+    raise MeasurementError(f"{len(strobes)} comparator strobes before done, {STROBES} expected")
+fine_trials = strobes[-3:]
+codes = [code_at(at - STROBE_LEAD)[1] for at in fine_trials]
+step = fine_step(codes, values_before(t, data["vdiff"], fine_trials, STROBE_LEAD))
+print_figure("fine_step_mv", step, 1e3)
+if not os.environ.get("SIGNOFF_SEED") and abs(untrimmed) <= LANDING_SPAN * step:
     print_figure("landing_steps", landing_steps(coarse, fine, untrimmed, step))
 
 print_operating_points(data, start, stop)

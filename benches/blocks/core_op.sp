@@ -1,4 +1,4 @@
-RGC core device currents at mid-code, schematic, in the front end
+RGC core device currents at the zero trim, schematic, in the front end
 .include cells/runeye.spice
 .include benches/include/frontend.sp
 .include benches/include/midcode.sp

@@ -1,16 +1,16 @@
 # Runeye
 
-Runeye is a self-calibrating optical receiver front end for a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with deep n-well source followers drives the next stage. At every power-up a 6-bit current-steering trim DAC, a preamplified StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark, and then hold the code and power the comparator down.
+Runeye is a self-calibrating optical receiver front end for a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with deep n-well source followers drives the next stage. At every power-up a current-steering trim DAC (six coarse bits of 1 uA and three fine bits of 0.25 uA), a preamplified StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark, and then hold the code and power the comparator down.
 
 ```
- Ipd ─┬─ 0.5p                       rgc_core                    gain_stage
+ Ipd ─┬─ 0.5p to pd_return           rgc_core                    gain_stage
       └─ 20 Ω ── in_sig ──► RGC  M1 MB RB RSB RD MS ── out_sig ──┐
                                                                  ├──► pair, RL, tail ──► followers ──► outp/outn ──► next stage
-         MIM 0.5p ── in_rep ► replica RGC ──────────── out_rep ──┘                                 │
+  pd_return ─ MIM 0.5p ── in_rep ► replica RGC ─────── out_rep ──┘                                 │
                   ▲       ▲                                                                        └──► comparator ──► cmp_out
-                  └─ dac ─┘  6 bit, 1 uA units, half-step unit while cmp_en                             (preamp, StrongARM, SR latch)
+                  └─ dac ─┘  6 + 3 bits, 1 and 0.25 uA units, rounding while searching                  (preamp, StrongARM, SR latch)
                       ▲                                                                                     │
-                      d[5:0], cmp_en ◄────── cal_fsm (SystemVerilog, d_cosim with Verilator) ◄──────────────┘
+                      d, f, round_coarse, round_fine ◄── cal_fsm (SystemVerilog, d_cosim with Verilator) ◄──┘
  ibias 20 uA ──► bias ──► vbn, vbs, vbp            clk 20 MHz, rst_n ──► cmp_clk, cmp_en, done
 ```
 
@@ -21,25 +21,26 @@ Every figure in the first table comes from one run of `signoff run signoff/runey
 | Row | Specification | tt | Worst | Where |
 |---|---|---|---|---|
 | Transimpedance at 1 MHz | at least 66 dBOhm | 71.4 | 68.1 | ff_hot |
-| -3 dB bandwidth | at least 250 MHz (stretch 300) | 508 | 413 | ss_hot |
-| Input noise to 250 MHz, from .noise | at most 200 nA | 121 | 150 | ff_hot |
+| -3 dB bandwidth | at least 250 MHz (stretch 300) | 522 | 428 | ss_hot |
+| Input noise to 250 MHz, from .noise | at most 200 nA | 122 | 150 | ff_hot |
 | RGC loop phase margin | at least 45 deg | 102 | 102 | tt |
 | PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.2 | 99.0 | ss_cold |
-| Calibration cycles | at most 64 | 25 | 25 | every corner |
+| Calibration cycles | at most 64 | 31 | 31 | every corner |
 | Offset after trim, nominal devices | at most 15 mV | 0.03 | 0.03 | ss_cold |
-| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 4.9 | 6.2 | ss_cold |
-| Offset before trim, 20 mismatch samples | reported | 19.6 | 25.7 | ss_cold |
+| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 1.90 | 1.90 | tt |
+| Offset before trim, 20 mismatch samples | reported | 12.0 | 16.0 | ss_cold |
+| Calibration lands on the nearest code, nominal devices (project row) | 0 fine steps | 0 | 0 | every corner |
 | Supply current after calibration | at most 8 mA at tt | 1.57 | | |
-| Model against transistors, -3 dB bandwidth | at most 10 % | 1.06 | 1.74 | ss_hot |
+| Model against transistors, -3 dB bandwidth | at most 10 % | 1.36 | 1.36 | tt |
 | FSM logic bench failures | 0 | 0 | | RTL, Icarus |
 | FSM outputs unknown after reset | 0 | 0 | | RTL, Icarus |
-| FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.58 | | flow |
-| FSM hold slack, routed, slow and fast corners | at least 0 ns | 0.092 | | flow |
+| FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.18 | | flow |
+| FSM hold slack, routed, slow and fast corners | at least 0 ns | 0.098 | | flow |
 | FSM detailed-route violations | 0 | 0 | | flow |
 
 The model row compares the Verilog-A model, fitted at each corner from that corner's transistor runs, with the same transistors (model note). The logic and flow rows are run once, since no corner bears on them, and the flow times the FSM at its own slow and fast Liberty corners with a 5 % derate (cal_fsm note). The datasheet (`doc/datasheet.md`) gives every figure at every corner, the sensitivity for a bit-error ratio of 1e-12, the compression point, the area and the main curves.
 
-The stretch offset row (5 mV) is met at tt and missed at ss_cold. It gates nothing, and the DAC note sets out what the residual is made of and what would reach 5 mV. The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
+The stretch offset row (5 mV) is met at both corners, at 1.90 mV (tt) and 1.65 mV (ss_cold) worst of 20 samples, with the fine search after the coarse one. The DAC note sets out what the residual is made of: the fine search's rounding, at most about one fine unit times the transimpedance (1.0 mV at tt, 1.3 mV at ss_cold), and the comparator's offset, whose sigma is 0.81 mV at tt and 0.76 mV at ss_cold (comparator note). The row `calibration_landing` is the project's own. With nominal devices the untrimmed offset, divided by the fine step that the fine search itself shows, names the code that the search must end on, and a wrong early decision, which leaves a whole coarse step that the 15 mV rows do not see, fails it. The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
 
 ![Eye at tt](doc/img/eye_tt.png)
 
@@ -49,15 +50,15 @@ Both plots come from `make eye` (the `eye` and `ac` benches at tt, extracted cor
 
 ### Drawn core
 
-`signoff run signoff/rgc_core.toml` signs off the drawn core alone: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and the `core` bench's bandwidth on the extracted core (the core with the photodiode model, its bias and the gain stage as its load) at every corner. Its area is 2518.9 um2 (`rgc_core.area_um2`, 30.1 x 83.6 um), with the MIM dummy below the array.
+`signoff run signoff/rgc_core.toml` signs off the drawn core alone: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and the `core` bench's bandwidth on the extracted core (the core with the photodiode model, its bias and the gain stage as its load) at every corner. Its area is 2684.5 um2 (`rgc_core.area_um2`, 31.7 x 84.6 um), with the MIM dummy below the array. The dummy's bottom plate is the pin `pd_return`, which must be tied to the photodiode's own return (its cathode bias, vdd or the photodiode's filtered supply), so that ripple between the two reaches both inputs alike. Every bench returns the photodiode model's 0.5 pF there, and `make psrr` gives the rejection from `vdd` and from `pd_return` (rgc_core note).
 
 | Figure | Specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Core bandwidth, extracted (MHz) | at least 250 | 551.8 | 486.5 | 454.9 | 626.5 | 581.6 |
+| Core bandwidth, extracted (MHz) | at least 250 | 555.1 | 490.6 | 457.0 | 630.1 | 583.4 |
 
 <img src="doc/img/rgc_core_layout.png" alt="rgc_core layout" width="200">
 
-The layout and its common-centroid floorplan are described in the rgc_core note. `make crossings` runs the short benches at the range crossings that the five corners leave out, and `make range` runs the calibration with known input currents near the ends of the trim range (crossings note). Both are outside CI, and every row holds there.
+The layout and its floorplan are described in the rgc_core note. The transistor rows are common-centroid. The resistor rows are mirrored, so that both sides see the same supply wiring, and a vss shield runs outside each group of spines. `make crossings` runs the short benches at the range crossings that the five corners leave out, and `make range` runs the calibration with known input currents near the ends of the trim range (crossings note). Both are outside CI, and every row holds there.
 
 ### Planted faults
 
@@ -67,10 +68,11 @@ The layout and its common-centroid floorplan are described in the rgc_core note.
 | `m1_finger_on_signal_drain`: one replica M1 finger of the interleaved row strapped to `out_sig` | `layout/rgc_core.tcl` | `lvs` (rgc_core) |
 | `rd_drawn_at_sink_length`: the core's RD segments drawn 5.32 um long, the length of RSS, where 9.16 um was meant | `layout/rgc_core.tcl` | `transimpedance` (runeye) |
 | `fsm_settle_off_by_one`: the FSM's settle counter compared with 12 where 11 was meant | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
+| `fsm_fine_end_on_bit1`: the end of the search tested on fine bit 1 where bit 0 was meant, so the last fine bit is never decided | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
 
-Each is a patch under `tests/faults/` that signoff's `faults` check applies to a copy of the project. `rd_drawn_at_sink_length` also moves the model's fitted figures: `make fault-model` fits the model on a copy with the fault, and the model note gives the transimpedance falling from 71.4 to 67.5 dBOhm and the pole pair moving from 623 to 729 MHz at tt.
+Each is a patch under `tests/faults/` that signoff's `faults` check applies to a copy of the project. `rd_drawn_at_sink_length` also moves the model's fitted figures: `make fault-model` fits the model on a copy with the fault, and the model note gives the transimpedance falling from 71.4 to 67.5 dBOhm and the pole pair moving from 645 to 753 MHz at tt.
 
-Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints. It holds none at present. The stretch offset row at ss_cold is missed and printed as such, but it gates nothing.
+Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints. It holds no row of the front end. It lists the parts of the plan that are not built yet: the receiver behind the front end (limiting amplifier, decision threshold and loss-of-signal detector), whose locked limits are not included until it exists, and the drawing of the gain stage, comparator, DAC and bias block.
 
 ## Getting started
 
@@ -83,7 +85,7 @@ make test    # the pytest suite: measurements with known answers and the FSM in 
 
 Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending` and its own wall time. On a clean clone on 8 cores it took 1147 s (19 minutes), most of it the 40 mismatch samples and five eye runs of the front end's sign-off. The FSM's flow takes about 85 s of that, and the model bench under 10 s a corner.
 
-Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples, `make crossings` and `make range` the crossing and trim-range runs, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
+Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples, `make crossings` and `make range` the crossing and trim-range runs, `make psrr` the supply rejection from `vdd` and `pd_return`, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
 
 Sign-off is `signoff`, a tool the project needs and does not contain. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is on the pending list.
 
@@ -95,7 +97,7 @@ Sign-off is `signoff`, a tool the project needs and does not contain. Only its l
 | `rtl/` | `cal_fsm.sv` and its d_cosim wrapper |
 | `model/` | The Verilog-A model of the signal path |
 | `flow/` | The FSM's OpenROAD-flow-scripts configuration and constraints |
-| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `core`, the command benches `loop`, `model`, `logic` and `flow`, and their post scripts; `logic/` holds the FSM's SystemVerilog testbenches, `blocks/` the comparator and DAC testbenches, `crossings.toml` the crossing runs and `datasheet.toml` the datasheet's transfer and noise-density runs |
+| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `core`, the command benches `loop`, `model`, `logic` and `flow`, and their post scripts; `logic/` holds the FSM's SystemVerilog testbenches, `blocks/` the comparator and DAC testbenches, `crossings.toml` and `range.toml` the crossing and trim-range runs, and `datasheet.toml` the datasheet's transfer, noise-density and supply-rejection runs |
 | `layout/` | The Magic Tcl script that draws `rgc_core`, and scripts for its picture and its net capacitances |
 | `runeye_meas/` | Measurements used by the benches: bandwidth, eye, offset, loop, cycles, the model's fits, compression and sensitivity, the block testbenches' figures, and netlist edits that find the core's devices by their terminals |
 | `signoff/` | The configurations of the front end (`runeye.toml`, kind models) and of the drawn core (`rgc_core.toml`, kind analog), the locked limits and the pending list |

@@ -167,7 +167,7 @@ The specification's stretch row asks for at most 5 mV of output offset after tri
 | Sum | 2.95 mV | 3.16 mV |
 | Stretch row | 5 mV | 5 mV |
 
-The two parts come from separate block testbenches, so the sum is a bound built from each part's worst sample, not a figure of the whole circuit. Noise is not in it, because ngspice devices are silent in transient. The whole-circuit figure of the stretch row comes from the sign-off run, with the FSM searching both codes.
+The two parts come from separate block testbenches, so the sum is a bound built from each part's worst sample, not a figure of the whole circuit. Noise is not in it, because ngspice devices are silent in transient. The whole-circuit figure comes from `signoff run signoff/runeye.toml` (extracted core, other blocks schematic), with the FSM searching both codes: the worst of 20 samples is 1.90 mV at tt and 1.65 mV at ss_cold, so the stretch row is met at both corners. Its worst sample at tt (sample 15) keeps the zero trim's coarse code and moves the fine code from 3 to 2. Its untrimmed offset is 0.15 mV, within half a fine step of zero, so a comparator without offset would have kept fine code 3. The comparator's own offset in that sample moved the search one fine step away.
 
 ## Not run
 

@@ -1,16 +1,16 @@
 # Runeye datasheet
 
-Runeye is the optical receiver front end of a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with source-follower outputs drives the next stage. At every power-up a 6-bit trim DAC, a StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark. The FSM then holds the code and powers the comparator down, so the link is ready shortly after reset release and no offset loop runs in operation.
+Runeye is the optical receiver front end of a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with source-follower outputs drives the next stage. At every power-up a trim DAC (six coarse bits of 1 uA and three fine bits of 0.25 uA), a StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark. The FSM then holds the codes and powers the comparator down, so the link is ready shortly after reset release and no offset loop runs in operation.
 
 ```
- Ipd ─┬─ 0.5p                       rgc_core                    gain_stage
+ Ipd ─┬─ 0.5p to pd_return           rgc_core                    gain_stage
       └─ 20 Ω ── in_sig ──► RGC  M1 MB RB RSB RD MS ── out_sig ──┐
                                                                  ├──► pair, RL, tail ──► followers ──► outp/outn ──► next stage
-         MIM 0.5p ── in_rep ► replica RGC ──────────── out_rep ──┘                                 │
+  pd_return ─ MIM 0.5p ── in_rep ► replica RGC ─────── out_rep ──┘                                 │
                   ▲       ▲                                                                        └──► comparator ──► cmp_out
-                  └─ dac ─┘  6 bit, 1 uA units, half-step unit while cmp_en                             (preamp, StrongARM, SR latch)
+                  └─ dac ─┘  6 + 3 bits, 1 and 0.25 uA units, rounding while searching                  (preamp, StrongARM, SR latch)
                       ▲                                                                                     │
-                      d[5:0], cmp_en ◄────── cal_fsm (SystemVerilog, d_cosim with Verilator) ◄──────────────┘
+                      d, f, round_coarse, round_fine ◄── cal_fsm (SystemVerilog, d_cosim with Verilator) ◄──┘
  ibias 20 uA ──► bias ──► vbn, vbs, vbp            clk 20 MHz, rst_n ──► cmp_clk, cmp_en, done
 ```
 
@@ -35,7 +35,7 @@ The source of a figure is one of the following:
 - RTL: the calibration FSM's SystemVerilog in Icarus.
 - flow: the FSM placed and routed by the stock OpenROAD flow on sky130hd and timed by it at its slow and fast Liberty corners.
 
-The benches drive `in_sig` through the photodiode model (current source, 0.5 pF, 20 ohm) and load each output with one more `gain_stage`, which has its own supply so that the supply current counts the front end alone. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low).
+The benches drive `in_sig` through the photodiode model (current source, 0.5 pF returned to `pd_return`, 20 ohm) and load each output with one more `gain_stage`, which has its own supply so that the supply current counts the front end alone. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low).
 
 `make datasheet` runs D and redraws every plot in this note from S and D. It needs the output of `make signoff`.
 
@@ -48,14 +48,18 @@ The analog top `runeye` has these pins.
 | `in_sig` | in | 0.66 to 0.73 V DC over the corners (`in_sig_v`, S, extracted) | Photodiode input, photocurrent flows into the pin |
 | `outp`, `outn` | out | common mode 0.88 to 1.34 V (`out_cm_v`, S, extracted), differential output limits at 175 to 252 mV (`out_limit_mv` and `out_limit_reverse_mv`, D, extracted) | Differential output to the next gain stage |
 | `ibias` | in | 20 uA into the pin | Bias reference for every block |
-| `d0` to `d5` | in | CMOS, 0 or vdd | Trim DAC code from the FSM, `d5` most significant |
+| `d0` to `d5` | in | CMOS, 0 or vdd | Coarse trim code from the FSM, `d5` most significant, 32 is zero |
+| `f0` to `f2` | in | CMOS | Fine trim code from the FSM, `f2` most significant, 3 is zero |
+| `round_coarse`, `round_fine` | in | CMOS, high during their search | Rounding units of the coarse (1 uA) and fine (0.25 uA) search, into the replica input |
+| `test` | in | CMOS, low | Five 0.25 uA test units into `in_sig`, for the loss-of-signal trim of the receiver. The FSM holds it low |
 | `cmp_clk` | in | CMOS | Comparator clock, the StrongARM fires on the rising edge |
-| `cmp_en` | in | CMOS, high during calibration | Comparator enable, and the DAC's half-step unit |
+| `cmp_en` | in | CMOS, high during calibration | Comparator enable. Low opens the comparator's input switches and cuts its current |
 | `cmp_out` | out | CMOS | Comparator decision, high when `outp` is above `outn` |
+| `pd_return` | supply | the photodiode's return | Bottom plate of the replica's 0.5 pF dummy. Tie it to the photodiode's own return (its cathode bias, vdd or the photodiode's filtered supply), so that ripple between the two reaches both inputs alike |
 | `vdd` | supply | 1.65 to 1.95 V | Analog supply |
 | `vss` | ground | 0 V | Ground |
 
-The calibration FSM `cal_fsm` connects to `d0` to `d5`, `cmp_clk`, `cmp_en` and `cmp_out`, which are therefore internal to the front end. Its own ports that reach the system are listed below (cal_fsm note, section Ports).
+The calibration FSM `cal_fsm` connects to `d0` to `d5`, `f0` to `f2`, `round_coarse`, `round_fine`, `test`, `cmp_clk`, `cmp_en` and `cmp_out`, which are therefore internal to the front end. Its own ports that reach the system are listed below (cal_fsm note, section Ports).
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
@@ -81,28 +85,29 @@ Each row of the specification, with its limit and its value at each corner. The 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | `transimpedance` | Differential transimpedance at 1 MHz (dBOhm) | at least 66 | 71.40 | 74.23 | 72.67 | 69.65 | 68.14 | extracted | S |
-| `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 508 | 463 | 413 | 580 | 506 | extracted | S |
-| `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 508 | 463 | 413 | 580 | 506 | extracted | S |
-| `noise` | Input noise current from .noise, to 250 MHz (nA rms) | at most 200 | 121.3 | 104.7 | 141.7 | 111.1 | 149.7 | extracted | S |
-| `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 102.0 | 106.4 | 108.5 | 107.8 | 110.4 | extracted | S |
+| `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 522 | 474 | 428 | 597 | 530 | extracted | S |
+| `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 522 | 474 | 428 | 597 | 530 | extracted | S |
+| `noise` | Input noise current from .noise, to 250 MHz (nA rms) | at most 200 | 122.1 | 105.4 | 142.6 | 111.8 | 150.5 | extracted | S |
+| `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 102.1 | 106.3 | 108.6 | 107.9 | 110.7 | extracted | S |
 | `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | n/a | n/a | n/a | n/a | extracted | S |
-| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | 98.95 | 99.14 | 99.23 | 99.38 | extracted | S |
-| `calibration_cycles` | Clock cycles from reset release to `done` | at most 64 | 25 | 25 | 25 | 25 | 25 | extracted | S |
-| `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.035 | 0.031 | 0.027 | 0.021 | extracted | S |
-| `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 4.93 | 6.22 | n/a | n/a | n/a | extracted | S |
-| `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 4.93 | 6.22 (missed) | n/a | n/a | n/a | extracted | S |
-| `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 19.57 | 25.66 | n/a | n/a | n/a | extracted | S |
-| `supply_current` | Supply current after calibration (mA) | at most 8 | 1.570 | n/a | n/a | n/a | n/a | extracted | S |
-| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 1.06 | 1.19 | 1.74 | 0.84 | 0.80 | model against extracted | S |
+| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | 98.95 | 99.14 | 99.23 | 99.39 | extracted | S |
+| `calibration_cycles` | Clock cycles from reset release to `done` | at most 64 | 31 | 31 | 31 | 31 | 31 | extracted | S |
+| `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.033 | 0.031 | 0.026 | 0.021 | extracted | S |
+| `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 1.90 | 1.65 | n/a | n/a | n/a | extracted | S |
+| `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 1.90 | 1.65 | n/a | n/a | n/a | extracted | S |
+| `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 12.02 | 16.02 | n/a | n/a | n/a | extracted | S |
+| `supply_current` | Supply current after calibration (mA) | at most 8 | 1.572 | n/a | n/a | n/a | n/a | extracted | S |
+| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 1.36 | 0.69 | 1.22 | 0.49 | 0.66 | model against extracted | S |
 | `logic_bench` | Self-checking FSM bench failures | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
 | `logic_reset` | Outputs unknown after reset, Icarus | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
-| `flow_setup_slack` | Worst setup slack of the routed FSM, slow and fast (ns) | at least 0 | 32.58 | n/a | n/a | n/a | n/a | flow | S |
-| `flow_hold_slack` | Worst hold slack of the routed FSM, slow and fast (ns) | at least 0 | 0.092 | n/a | n/a | n/a | n/a | flow | S |
+| `flow_setup_slack` | Worst setup slack of the routed FSM, slow and fast (ns) | at least 0 | 32.18 | n/a | n/a | n/a | n/a | flow | S |
+| `flow_hold_slack` | Worst hold slack of the routed FSM, slow and fast (ns) | at least 0 | 0.098 | n/a | n/a | n/a | n/a | flow | S |
 | `flow_route_violations` | Detailed-route DRC violations of the FSM | at most 0 | 0 | n/a | n/a | n/a | n/a | flow | S |
+| `calibration_landing` | Fine steps between the code reached and the one nearest the untrimmed offset, nominal devices (a row of the project's own) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
 
-Every row with a value is met except the stretch offset row at ss_cold (6.22 mV against 5 mV), which gates nothing. The DAC note sets out what the residual is made of. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
+Every row with a value is met, the stretch rows too. The DAC note sets out what the trimmed residual is made of: the fine search's rounding and the comparator's offset. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
 
-The model's fitted figures at each corner (transimpedance, pole pair, noise terms, trim step and half step) are in the model note, from the same `model` bench.
+The model's fitted figures at each corner (transimpedance, pole pair, noise terms, coarse and fine steps and both rounding units) are in the model note, from the same `model` bench.
 
 ## Long PRBS records
 
@@ -110,10 +115,10 @@ The model carries records too long for transistor runs. `make model-prbs` fits i
 
 | Corner | Eye opening (%) | Settled swing (mV) | Noise sigma at the output (mV) | Q | Implied bit-error ratio | Source | Run |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 96.6 | 244.8 | 0.96 | 127 | about 1e-3531 | model | P |
-| ff_hot | 96.9 | 176.0 | 0.65 | 134 | about 1e-3930 | model | P |
+| ss_cold | 96.4 | 244.9 | 1.00 | 122 | about 1e-3260 | model | P |
+| ff_hot | 96.7 | 176.1 | 0.70 | 126 | about 1e-3473 | model | P |
 
-At 100 uA pp the signal is far above the noise, so no error can be counted or expected. The model's eye opening is about 2.5 points below that of the transistors' shorter `eye` runs (run S). The long records carry noise, which the transistor runs lack, and the model's large-signal behaviour is a fitted tanh. Which of the two makes the difference was not separated.
+At 100 uA pp the signal is far above the noise, so no error can be counted or expected. The model's eye opening is about 2.6 points below that of the transistors' shorter `eye` runs (run S). The long records carry noise, which the transistor runs lack, and the model's large-signal behaviour is a fitted tanh. Which of the two makes the difference was not separated.
 
 ## Supply current
 
@@ -121,55 +126,55 @@ The `cal` bench measures the current from `vdd` in a 300 ns window after `done`,
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Supply current (mA) | 1.570 | 1.386 | 1.452 | 1.784 | 1.826 |
+| Supply current (mA) | 1.572 | 1.388 | 1.454 | 1.786 | 1.829 |
 
 ## Sensitivity
 
-We estimate the input sensitivity from the input-referred noise. With Gaussian noise of rms value `in` at the decision point, a bit error ratio of 1e-12 needs Q = 7.03, and the optical modulation amplitude, expressed as photocurrent, must be at least 2 Q `in`. The noise is the small-signal `.noise` of the front end at mid-code, referred to the photodiode current, so the figure leaves out intersymbol interference, the offset residual and the noise of any later stage. It is an estimate, and not a simulated bit error ratio. Dividing by the photodiode's responsivity turns it into optical power.
+We estimate the input sensitivity from the input-referred noise. With Gaussian noise of rms value `in` at the decision point, a bit error ratio of 1e-12 needs Q = 7.03, and the optical modulation amplitude, expressed as photocurrent, must be at least 2 Q `in`. The noise is the small-signal `.noise` of the front end at the zero trim, referred to the photodiode current, so the figure leaves out intersymbol interference, the offset residual and the noise of any later stage. It is an estimate, and not a simulated bit error ratio. Dividing by the photodiode's responsivity turns it into optical power.
 
 | Corner | Input noise to 250 MHz (nA rms) | Sensitivity at BER 1e-12 (uA pp) |
 |---|---|---|
-| tt | 121.3 | 1.71 |
-| ss_cold | 104.7 | 1.47 |
-| ss_hot | 141.7 | 1.99 |
-| ff_cold | 111.1 | 1.56 |
-| ff_hot | 149.7 | 2.11 |
+| tt | 122.1 | 1.72 |
+| ss_cold | 105.4 | 1.48 |
+| ss_hot | 142.6 | 2.01 |
+| ff_cold | 111.8 | 1.57 |
+| ff_hot | 150.5 | 2.12 |
 
-The noise is the `noise` row of run S, and the sensitivity is `oma_sensitivity_ua` of the `density` bench in run D, which integrates the same band to the same figure. Both are extracted. The worst corner is ff_hot, at 2.11 uA pp, against 1.71 uA pp at tt. The density plot below is from run D, and its integral from 2.5 kHz to 250 MHz agrees with ngspice's within 0.6 % at every corner.
+The noise is the `noise` row of run S, and the sensitivity is `oma_sensitivity_ua` of the `density` bench in run D, which integrates the same band to the same figure. Both are extracted. The worst corner is ff_hot, at 2.12 uA pp, against 1.72 uA pp at tt. The density plot below is from run D, and its integral from 2.5 kHz to 250 MHz agrees with ngspice's within 0.6 % at every corner.
 
 ![Input-referred noise current density over the five corners](img/datasheet_noise.png)
 
 ## Compression
 
-The `transfer` bench of run D sweeps a DC photocurrent from -300 to +300 uA with the DAC at mid-code and calibration off, and reads `outp - outn`. The 1 dB compression point is the input where the output change falls 1 dB below the straight line with the slope at zero input. Positive input is photocurrent. Negative input is reported because the trim DAC can drive that direction, and it is within 5 % of the positive figure at every corner.
+The `transfer` bench of run D sweeps a DC photocurrent from -300 to +300 uA with the DAC at the zero trim and calibration off, and reads `outp - outn`. The 1 dB compression point is the input where the output change falls 1 dB below the straight line with the slope at zero input. Positive input is photocurrent. Negative input is reported because the trim DAC can drive that direction, and it is within 5 % of the positive figure at every corner.
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | DC transimpedance (kohm) | 3.713 | 5.143 | 4.301 | 3.039 | 2.552 |
 | Input at 1 dB compression (uA) | 40.8 | 33.2 | 41.4 | 42.4 | 52.2 |
-| Output change there (mV) | 135.0 | 152.0 | 158.6 | 114.9 | 118.8 |
-| Input at 1 dB compression, negative (uA) | 39.9 | 32.2 | 39.6 | 41.7 | 51.3 |
+| Output change there (mV) | 135.0 | 152.0 | 158.6 | 115.0 | 118.8 |
+| Input at 1 dB compression, negative (uA) | 39.9 | 32.2 | 39.7 | 41.7 | 51.3 |
 
 All figures are from run D (extracted). The lowest compression input is 33.2 uA at ss_cold, where the transimpedance is highest. The output limits at 175 mV (ff_cold) to 252 mV (ss_hot) either way (`out_limit_mv`, `out_limit_reverse_mv`), so the 100 uA pp of the eye bench drives the front end well into limiting. The eye row is met regardless, with the settled swing at 174 to 246 mV (`eye_swing_mv`, S). Above 1 dB compression the front end works as a limiting stage, and a linear reading of its output (for a received signal strength, for example) must stay below about 33 uA of photocurrent.
 
-The input node itself holds up to far larger currents. `in_sig` moves by at most 41 mV from its dark level up to 150 uA (`in_sig_shift_150ua_mv`, D), and rises by more than 0.1 V only above 178 uA (ss_cold) to 193 uA (ff_hot) (`in_sig_rise_100mv_ua`, D). There the photocurrent reaches M1's dark current and M1 turns off. The part of the plot beyond that is outside the photodiode's operating range.
+The input node itself holds up to far larger currents. `in_sig` moves by at most 41 mV from its dark level up to 150 uA (`in_sig_shift_150ua_mv`, D), and rises by more than 0.1 V only above 177 uA (ss_cold) to 192 uA (ff_hot) (`in_sig_rise_100mv_ua`, D). There the photocurrent reaches M1's dark current and M1 turns off. The part of the plot beyond that is outside the photodiode's operating range.
 
 ![DC transfer at the five corners, with the 1 dB points](img/datasheet_transfer.png)
 
 ## Area
 
-The RGC core is drawn, and its area is 2518.9 um2 (30.1 x 83.6 um, `rgc_core.area_um2`, C, layout). The other blocks are not drawn yet. For them we give the device area, the sum of W x L of every transistor, `res_high_po` resistor body and MIM capacitor in their schematics (A, schematic). It leaves out wiring, spacing, wells, guard rings and resistor heads, so it is a lower bound. The drawn core is 4.5 times its own device area of 563.1 um2.
+The RGC core is drawn, and its area is 2684.5 um2 (31.7 x 84.6 um, `rgc_core.area_um2`, C, layout). The other blocks are not drawn yet. For them we give the device area, the sum of W x L of every transistor, `res_high_po` resistor body and MIM capacitor in their schematics (A, schematic). It leaves out wiring, spacing, wells, guard rings and resistor heads, so it is a lower bound. The drawn core is 4.8 times its own device area of 563.1 um2.
 
 | Block | Transistors (count, um2) | Resistors (count, um2) | MIM capacitors (count, um2) | Area (um2) | Source |
 |---|---|---|---|---|---|
-| `rgc_core` | 6, 98.0 | 16, 224.9 | 1, 240.2 | 2518.9 (layout) | C |
+| `rgc_core` | 6, 98.0 | 16, 224.9 | 1, 240.2 | 2684.5 (layout) | C |
 | `gain_stage` | 7, 346.0 | 2, 29.2 | 0 | 375.2 | A |
-| `dac` | 107, 266.3 | 0 | 0 | 266.3 | A |
-| `comparator` | 39, 114.6 | 2, 90.0 | 0 | 204.6 | A |
+| `dac` | 193, 520.5 | 0 | 0 | 520.5 | A |
+| `comparator` | 47, 388.6 | 8, 225.6 | 0 | 614.2 | A |
 | `bias` | 33, 160.2 | 11, 189.4 | 3, 300.0 | 649.6 | A |
-| Front end, at least | | | | 4014.6 | C and A |
+| Front end, at least | | | | 4844.0 | C and A |
 
-The calibration FSM is standard cells. The flow places it with 149 instances (23 flip-flops and 39 hold-repair buffers among them) and 1337.5 um2 of cell area in an 80 x 80 um die (`finish__design__instance__area` and `finish__design__die__area` in the flow's own report of run S, which the `flow` bench prints as `cell_area_um2` and `die_area_um2`). The die is sized for the stock power grid and is not a floorplan of the chip.
+The calibration FSM is standard cells. The flow places it with 203 instances (32 flip-flops and 51 timing-repair buffers among them) and 1894.3 um2 of cell area in an 80 x 80 um die (`finish__design__instance__area` and `finish__design__die__area` in the flow's own report of run S, which the `flow` bench prints as `cell_area_um2` and `die_area_um2`). The die is sized for the stock power grid and is not a floorplan of the chip.
 
 ## Plots
 
@@ -177,11 +182,11 @@ The transimpedance over the five corners (S, extracted). The dotted lines mark t
 
 ![Transimpedance over the five corners](img/datasheet_transimpedance.png)
 
-The eye at tt and at ss_cold, the corner with the lowest eye opening (S, extracted). The PRBS7 pattern starts at 1.6 us, after `done`, and each trace spans one unit interval (3.33 ns) either side of the sampling instant. The dashed line is the eye's mid level.
+The eye at tt and at ss_cold, the corner with the lowest eye opening (S, extracted). The PRBS7 pattern starts at 1.8 us, after `done` (1.725 us), and each trace spans one unit interval (3.33 ns) either side of the sampling instant. The dashed line is the eye's mid level.
 
 ![Eye at tt](img/datasheet_eye_tt.png) ![Eye at the worst corner](img/datasheet_eye_worst.png)
 
-The power-up calibration at tt (S, extracted), with nominal devices and with mismatch sample 9, which has the largest untrimmed offset at tt (19.6 mV). The supply sleeps at 1 us and ramps up again, reset is released at 1.3 us, and the search fires the comparator from the 13th clock edge on. The code bits are read from the DAC's inputs. The nominal circuit returns to code 32, and sample 9 settles at code 29 with a residual of 0.60 mV.
+The calibration at a wake at tt (S, extracted), with nominal devices and with mismatch sample 5, which has the largest untrimmed offset at tt (12.0 mV). Supply and bias ramp up over the first 200 ns, reset is released at the end of the ramp, and the search fires the comparator from the 13th clock edge on, six times for the coarse code and three times for the fine code. The code is read from the DAC's inputs and drawn in coarse steps, with the fine code as quarters. The nominal circuit returns to the zero trim (coarse 32, fine 3), and sample 5 settles at coarse 34, fine 2 with a residual of 1.03 mV. Reset is asserted again at 2.15 us, and the offset while it is held is the untrimmed one.
 
 ![Calibration transient at tt](img/datasheet_calibration.png)
 

@@ -54,19 +54,19 @@ The `model` bench (`benches/model.py`) runs at each corner on the cells that sig
 
 The bench prints `bw_error_pct`, the difference of the two -3 dB bandwidths (referenced at 1 MHz) in percent of the transistors' bandwidth, and the fitted figures. The specification's limit on `bw_error_pct` is 10 %. Both rms noise figures are integrated to 250 MHz from the spectra. The fit code is in `runeye_meas/fit.py` and its cases are in `tests/test_fit.py`.
 
-The pair must be allowed to be complex. The fitted Q is between 0.56 and 0.63 at every corner (table below), above the 0.5 that two real poles can reach.
+The pair must be allowed to be complex. The fitted Q is between 0.57 and 0.64 at every corner (table below), above the 0.5 that two real poles can reach.
 
 ## Results
 
-The core's layout is being redrawn, so the figures below come from the schematic: `signoff sim signoff/runeye.toml model --corner C --schematic`, one run for each corner, with every block, `rgc_core` included, as schematic with its estimated wire loads. Columns marked transistors are from that schematic, and columns marked model are from the compiled model fitted to it.
+The figures below come from `signoff run signoff/runeye.toml`, whose `model` bench runs at each corner on the extracted core with the other blocks as schematic. Columns marked transistors are from those netlists, and columns marked model are from the compiled model fitted to them.
 
 | Corner | Bandwidth, transistors (MHz) | Bandwidth, model (MHz) | `bw_error_pct` | `tz` (dBohm) | `pole_freq` (MHz) | `pole_q` | `swing_limit` (mV) | Noise to 250 MHz, transistors (nA) | Noise to 250 MHz, model (nA) | `out_cm` (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 547.2 | 540.0 | 1.31 | 71.40 | 686.0 | 0.601 | 231 | 120.2 | 122.9 | 1.108 |
-| ss_cold | 504.0 | 499.5 | 0.89 | 74.23 | 644.9 | 0.589 | 253 | 103.3 | 105.5 | 0.880 |
-| ss_hot | 444.5 | 435.8 | 1.97 | 72.68 | 521.9 | 0.628 | 272 | 139.3 | 141.1 | 0.962 |
-| ff_cold | 625.6 | 619.1 | 1.05 | 69.66 | 868.4 | 0.565 | 197 | 110.6 | 113.7 | 1.260 |
-| ff_hot | 536.4 | 532.4 | 0.75 | 68.14 | 700.9 | 0.597 | 210 | 148.6 | 152.0 | 1.344 |
+| tt | 522.2 | 515.1 | 1.36 | 71.40 | 644.8 | 0.606 | 231 | 121.6 | 124.1 | 1.108 |
+| ss_cold | 473.9 | 470.7 | 0.69 | 74.23 | 605.6 | 0.589 | 253 | 104.9 | 106.7 | 0.880 |
+| ss_hot | 427.9 | 422.7 | 1.22 | 72.68 | 493.9 | 0.639 | 272 | 141.8 | 143.0 | 0.962 |
+| ff_cold | 597.3 | 594.3 | 0.49 | 69.65 | 820.3 | 0.569 | 197 | 111.4 | 114.4 | 1.260 |
+| ff_hot | 530.1 | 526.6 | 0.66 | 68.14 | 667.3 | 0.613 | 210 | 149.9 | 153.3 | 1.344 |
 
 The trim terms of the same runs are below. A coarse code moves 2 uA of differential current, a fine code 0.5 uA, and the rounding units take away 1 uA and 0.25 uA, so the ratios to `step` should be 0.25, -0.5 and -0.125.
 
@@ -78,41 +78,38 @@ The trim terms of the same runs are below. A coarse code moves 2 uA of different
 | ff_cold | -0.015 | 6.161 | 1.509 | -3.059 | -0.766 | 0.245 | -0.496 | -0.124 | 0.47 |
 | ff_hot | -0.012 | 5.110 | 1.279 | -2.552 | -0.648 | 0.250 | -0.500 | -0.127 | 0.18 |
 
-`offset_mid` is under 30 uV at every corner, since the corners have no mismatch. The worst residual of the tanh fit is at the ends of the coarse range, and the model gives the sweep back within the same figure (`trim_model_error_mv`). The fine step is 0.245 to 0.252 of a coarse step, which is within 2 % of the quarter that the unit sizes give. The model's bandwidth is 0.7 to 2.0 % below the transistors' at every corner.
-
-The last runs on the extracted core were made before the fine trim, with a model that had one half-step term in place of the fine code and the two rounding units. Their bandwidth and noise figures did not depend on the trim. At tt the extracted core gave 507.9 MHz (model 502.5 MHz, `bw_error_pct` 1.06) and 120.8 nA of input noise to 250 MHz, against 547.2 MHz and 120.2 nA for the schematic above. The extracted runs will be repeated once the core is drawn again.
+`offset_mid` is under 30 uV at every corner, since the corners have no mismatch. The worst residual of the tanh fit is at the ends of the coarse range, and the model gives the sweep back within the same figure (`trim_model_error_mv`). The fine step is 0.245 to 0.252 of a coarse step, which is within 2 % of the quarter that the unit sizes give. The trim terms are DC figures, which a capacitance-only extraction leaves as the schematic's, and they agree with the schematic's own runs (`--schematic`) to the last digit shown. The model's bandwidth is 0.5 to 1.4 % below the transistors' at every corner.
 
 ## Long records
 
-`make model-prbs` fits the model at ss_cold and ff_hot through the `model` bench (run folders under `build/model/fit_CORNER`) and drives it with 10160 bits of PRBS7 (80 whole patterns) at 300 Mb/s, 0 to 100 uA with 100 ps edges (`benches/model_prbs.py`). The trim is at its zero (coarse 32, fine 3) with both rounding units and `cmp_en` low, as after calibration of a matched circuit. The input noise is a seeded record (seed 7, 100 ps samples) shaped to the fitted `S_in(f)` of that corner and added as a current at the photodiode, so it follows the transistors' `.noise`. The record is run twice, with and without the noise. The eye opening is that of `runeye_meas.eye.eye_opening` on the noisy record, about the eye's own mid level. The noise sigma is the rms of the difference of the two records at the chosen sampling instant, and `Q = swing / (2 sigma)` with `BER = 0.5 erfc(Q / sqrt(2))`. The figures below are from the model and are written to `build/model/prbs_CORNER.txt`. The rows fitted to the extracted core come from `make model-prbs` with the model before the fine trim. The rows fitted to the schematic come from the same two steps run by hand while the core is redrawn, `signoff sim signoff/runeye.toml model --corner C --schematic` and then `python3 benches/model_prbs.py C PARAMETERS OUT` on the `model_parameters.txt` of that run.
+`make model-prbs` fits the model at ss_cold and ff_hot through the `model` bench (run folders under `build/model/fit_CORNER`) and drives it with 10160 bits of PRBS7 (80 whole patterns) at 300 Mb/s, 0 to 100 uA with 100 ps edges (`benches/model_prbs.py`). The trim is at its zero (coarse 32, fine 3) with both rounding units and `cmp_en` low, as after calibration of a matched circuit. The input noise is a seeded record (seed 7, 100 ps samples) shaped to the fitted `S_in(f)` of that corner and added as a current at the photodiode, so it follows the transistors' `.noise`. The record is run twice, with and without the noise. The eye opening is that of `runeye_meas.eye.eye_opening` on the noisy record, about the eye's own mid level. The noise sigma is the rms of the difference of the two records at the chosen sampling instant, and `Q = swing / (2 sigma)` with `BER = 0.5 erfc(Q / sqrt(2))`. The figures below are from the model and are written to `build/model/prbs_CORNER.txt`. The fits are to the extracted core with the other blocks as schematic, as in the sign-off run.
 
-| Corner | Model fitted to | Eye opening (% of settled swing) | Settled swing (mV) | Noise sigma (mV) | Q | log10 BER |
-|---|---|---|---|---|---|---|
-| ss_cold | extracted core | 96.6 | 244.8 | 0.96 | 127 | -3531 |
-| ff_hot | extracted core | 96.9 | 176.0 | 0.65 | 134 | -3930 |
-| ss_cold | schematic | 96.2 | 244.9 | 1.04 | 118 | -3011 |
-| ff_hot | schematic | 96.6 | 176.1 | 0.69 | 128 | -3580 |
+| Corner | Eye opening (% of settled swing) | Settled swing (mV) | Noise sigma (mV) | Q | log10 BER |
+|---|---|---|---|---|---|
+| ss_cold | 96.4 | 244.9 | 1.00 | 122 | -3260 |
+| ff_hot | 96.7 | 176.1 | 0.70 | 126 | -3473 |
 
-One `make model-prbs` took 3 min 16 s on one core, of which the two records took 96 s at ss_cold and 78 s at ff_hot. On the schematic fits the records took 223 s and 247 s, with the machine shared by other runs.
+The two records took 178 s at ss_cold and 191 s at ff_hot, with the machine shared by other runs.
 
 With 100 uA peak to peak, half the swing is over a hundred times the noise sigma, so the error ratio is far below anything that a record can count. Its log10 is given because the ratio itself is below the double range.
 
 ## Planted core fault
 
-The planted fault `rd_drawn_at_sink_length` (`tests/faults/rd_drawn_at_sink_length.patch`) draws the core's load resistors RD at 5.32 um, the length of RSS in the row above, where 9.16 um was meant. signoff's faults check expects the `transimpedance` row to catch it. `make fault-model` applies the patch to a copy of the project, draws that copy's core and runs the `model` bench on it at tt, beside the same bench on the project. Both are extracted cores with the other blocks as schematic.
+The planted fault `rd_drawn_at_sink_length` (`tests/faults/rd_drawn_at_sink_length.patch`) draws the core's load resistors RD at 5.32 um, the length of RSS, where 9.16 um was meant. signoff's faults check expects the `transimpedance` row to catch it. `make fault-model` applies the patch to a copy of the project, draws that copy's core and runs the `model` bench on it at tt, beside the same bench on the project. Both are extracted cores with the other blocks as schematic.
 
 | Fitted figure at tt | Project | With the fault |
 |---|---|---|
 | `tz` (dBohm) | 71.40 | 67.45 |
-| `pole_freq` (MHz) | 622.7 | 729.0 |
-| `pole_q` | 0.609 | 0.745 |
-| `rin` (ohm) | 137.3 | 117.1 |
-| `noise_white` (pA/sqrt(Hz)) | 7.00 | 8.13 |
+| `pole_freq` (MHz) | 644.8 | 753.4 |
+| `pole_q` | 0.606 | 0.745 |
+| `rin` (ohm) | 137.6 | 117.5 |
+| `noise_white` (pA/sqrt(Hz)) | 7.02 | 8.15 |
 | `step` (mV) | 7.27 | 4.57 |
-| Bandwidth, transistors and model (MHz) | 507.9 and 502.5 | 752.4 and 731.5 |
-| `bw_error_pct` | 1.06 | 2.78 |
+| `fine_step` (mV) | 1.80 | 1.14 |
+| Bandwidth, transistors and model (MHz) | 522.2 and 515.1 | 775.9 and 753.4 |
+| `bw_error_pct` | 1.36 | 2.91 |
 
-The shorter RD lowers the transimpedance by 4 dB and the output step of the trim DAC in proportion, moves the dominant pole up and adds its own thermal noise at the input. The model still follows the faulty transistors, so the fault is a figure of the circuit and not a model error.
+The shorter RD lowers the transimpedance by 4 dB and the output steps of the trim DAC in proportion, moves the dominant pole up and adds its own thermal noise at the input. The model still follows the faulty transistors, so the fault is a figure of the circuit and not a model error.
 
 ## Not done
 

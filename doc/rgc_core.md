@@ -23,25 +23,25 @@ The core holds the signal RGC and its replica, drawn alike. Each side has a comm
 
 Every resistor is `res_high_po` at one of the widths that the kit's layout generators draw, and is split into two equal segments so that the two sides interleave in the layout. RD and RSS are 2.85 um wide, because the mismatch of the poly heads of narrower segments set most of the untrimmed offset (design failure note on the resistor heads). RB and RSB, whose mismatch leaves the M1 current alone, are 1.41 um wide. The segment lengths keep the first cut's values within 0.2 %, by the kit model's nominal sheet and head resistance.
 
-The device currents come from the `core_op` bench of `make blocks` (schematic, mid-code, nominal devices), which prints them at every corner. M1 carries 178 to 194 uA and MS 208 to 226 uA over the corners, while MB falls from 254 uA at ff_hot to 54 uA at ss_cold, where the RB drop is smallest.
+The device currents come from the `core_op` bench of `make blocks` (schematic, zero trim, nominal devices), which prints them at every corner. M1 carries 178 to 194 uA and MS 208 to 226 uA over the corners, while MB falls from 254 uA at ff_hot to 54 uA at ss_cold, where the RB drop is smallest.
 
 ## Operating point
 
-From `make review` (the `ac` bench's operating point at each corner, extracted core with the other blocks schematic, mid-code, calibration off):
+From `make review` (the `ac` bench's operating point at each corner, extracted core with the other blocks schematic, zero trim, calibration off):
 
 | Node | tt | ss_cold | ss_hot | ff_cold | ff_hot | Plan's limit |
 |---|---|---|---|---|---|---|
 | `in_sig` (V) | 0.709 | 0.692 | 0.661 | 0.732 | 0.715 | at least 0.55 |
-| M1 gate (V) | 1.390 | 1.474 | 1.358 | 1.354 | 1.259 | |
-| RB drop (V) | 0.411 | 0.176 | 0.292 | 0.596 | 0.691 | at least 0.25 |
-| `out_sig` (V) | 1.357 | 1.183 | 1.124 | 1.579 | 1.532 | at least 0.9 |
+| M1 gate (V) | 1.389 | 1.474 | 1.357 | 1.354 | 1.259 | |
+| RB drop (V) | 0.411 | 0.177 | 0.293 | 0.596 | 0.691 | at least 0.25 |
+| `out_sig` (V) | 1.360 | 1.186 | 1.126 | 1.581 | 1.534 | at least 0.9 |
 
 In the `loop` bench of the sign-off run (Tian probe at the M1 gates of the extracted core), the booster loop gain is 1.77 at tt, 1.53 at ss_cold, 1.52 at ss_hot, 1.75 at ff_cold and 1.64 at ff_hot, and the phase margin lies between 102 and 113 degrees. The bench finds M1 by its terminals (gate on `gate_sig` or `gate_rep`, channel between the input and the output), because the extraction renames the devices and splits each M1 into four fingers, some with drain and source swapped. It prints how many fingers it cut on each side.
 
 ## Departures from the plan
 
-- The RB drop at ss_cold is 0.18 V, not the plan's 0.25 V. The low-threshold devices at ss, -40 C need about 0.78 V for M1 (with its body effect) and 0.62 V for MB. In scratch sizing runs with an ideal sink, widening M1 and MB threefold (to 120 and 60 um) raised the drop from 0.18 V only to 0.24 V, and M1's gate capacitance enters the input multiplied by the booster gain. Tying M1's body to its source in its own p-well gave 0.27 V at 60 and 60 um, at the cost of a well junction on the photodiode node. We kept the smaller devices and accept the lower booster gain at ss_cold (1.53), which the bandwidth (463 MHz at ss_cold) and the phase margin (106 degrees) absorb, both from the sign-off run on the extracted core.
-- RD is 2.4 k, not 1.6 k, and M1 runs at 185 uA, not 250 uA. The gain stage keeps a 0.1 V load drop so that its followers stay high enough at ss_cold for the next stage, which limits its gain to about 1.55, so RD carries more of the transimpedance. The lower M1 current lowers the sink current and its noise. The bandwidth stays at 413 MHz or more over the corners (sign-off run, extracted core).
+- The RB drop at ss_cold is 0.18 V, not the plan's 0.25 V. The low-threshold devices at ss, -40 C need about 0.78 V for M1 (with its body effect) and 0.62 V for MB. In scratch sizing runs with an ideal sink, widening M1 and MB threefold (to 120 and 60 um) raised the drop from 0.18 V only to 0.24 V, and M1's gate capacitance enters the input multiplied by the booster gain. Tying M1's body to its source in its own p-well gave 0.27 V at 60 and 60 um, at the cost of a well junction on the photodiode node. We kept the smaller devices and accept the lower booster gain at ss_cold (1.53), which the bandwidth (474 MHz at ss_cold) and the phase margin (106 degrees) absorb, both from the sign-off run on the extracted core.
+- RD is 2.4 k, not 1.6 k, and M1 runs at 185 uA, not 250 uA. The gain stage keeps a 0.1 V load drop so that its followers stay high enough at ss_cold for the next stage, which limits its gain to about 1.55, so RD carries more of the transimpedance. The lower M1 current lowers the sink current and its noise. The bandwidth stays at 428 MHz or more over the corners (sign-off run, extracted core).
 
 ## Noise
 
@@ -51,11 +51,11 @@ From the `noise` bench's post log in `signoff run signoff/runeye.toml` (extracte
 |---|---|---|
 | RD | 59.0 | 71.5 |
 | Input sinks MS with RSS | 74.8 | 89.7 |
-| Booster MB, RB, RSB | 50.1 | 51.5 |
-| M1 | 14.4 | 19.2 |
+| Booster MB, RB, RSB | 50.7 | 52.2 |
+| M1 | 14.5 | 19.4 |
 | Gain stage | 39.0 | 66.8 |
-| DAC at mid-code | 37.0 | 41.7 |
-| Total | 121.3 | 149.7 |
+| DAC at the zero trim | 38.7 | 43.6 |
+| Total | 122.1 | 150.5 |
 
 Earlier figures in this note's history stopped at 223.9 MHz (design failure note "Noise integrated to 224 MHz, not 250 MHz"). The booster's share rose most when the band was made whole, because its noise reaches the input mainly near the top of the band.
 
@@ -94,7 +94,7 @@ This costs the common centroid of the resistor pairs. A row of two segments a si
 
 ### Sign-off figures
 
-The `core` bench (`benches/core.sp`) holds the extracted core with the photodiode model, the bias block, the DAC at mid-code with calibration off, and the gain stage loaded by a second gain stage on its own bias and supply. `pd_return` and the photodiode model's 0.5 pF both return to vdd. These neighbours are schematics, with the analog top's estimated wire loads between the blocks. The comparator is not in this bench. From `signoff run signoff/rgc_core.toml` (extracted core):
+The `core` bench (`benches/core.sp`) holds the extracted core with the photodiode model, the bias block, the DAC at the zero trim (coarse 32, fine 3) with calibration off, and the gain stage loaded by a second gain stage on its own bias and supply. `pd_return` and the photodiode model's 0.5 pF both return to vdd. These neighbours are schematics, with the analog top's estimated wire loads between the blocks. The comparator is not in this bench. From `signoff run signoff/rgc_core.toml` (extracted core):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
