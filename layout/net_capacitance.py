@@ -1,12 +1,10 @@
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from runeye_meas import MeasurementError
-from runeye_meas.netlist import net_capacitance, subcircuit
+from runeye_meas.netlist import capacitors, net_capacitance
 from runeye_meas.waveform import print_figure
 
 TWINS = ["in", "out", "gate", "boost", "sink"]
@@ -15,17 +13,8 @@ SUPPLIES = ["vdd", "pd_return"]
 
 def coupling(netlist, cell="rgc_core"):
     """Wiring capacitance between each pair of nets, in farads, keyed by both orders."""
-    _, lines = subcircuit(netlist, cell)
     between = defaultdict(float)
-    for line in lines:
-        fields = line.split()
-        if not fields[0].lower().startswith("c"):
-            continue
-        try:
-            value = float(re.sub(r"f$", "e-15", fields[3], flags=re.I))
-        except (IndexError, ValueError):
-            raise MeasurementError(f"capacitor line without a value: {line}") from None
-        first, second = (net.lower() for net in fields[1:3])
+    for first, second, value in capacitors(netlist, cell):
         between[first, second] += value
         between[second, first] += value
     return between

@@ -122,10 +122,10 @@ def core_groups(netlist, sides=("sig", "rep")):
     return groups
 
 
-def net_capacitance(netlist, cell="rgc_core"):
-    """Wiring capacitance on every net of a cell's extraction, to vss and to every other net, in farads."""
+def capacitors(netlist, cell="rgc_core"):
+    """Every capacitor of a cell's extraction as (first net, second net, farads), nets in lower case."""
     _, lines = subcircuit(netlist, cell)
-    total = defaultdict(float)
+    found = []
     for line in lines:
         fields = line.split()
         if not fields[0].lower().startswith("c"):
@@ -136,8 +136,16 @@ def net_capacitance(netlist, cell="rgc_core"):
             value = float(re.sub(r"f$", "e-15", fields[3], flags=re.I))
         except ValueError:
             raise MeasurementError(f"capacitor value not a number: {line}") from None
-        for net in fields[1:3]:
-            total[net.lower()] += value
+        found.append((fields[1].lower(), fields[2].lower(), value))
+    return found
+
+
+def net_capacitance(netlist, cell="rgc_core"):
+    """Wiring capacitance on every net of a cell's extraction, to vss and to every other net, in farads."""
+    total = defaultdict(float)
+    for first, second, value in capacitors(netlist, cell):
+        total[first] += value
+        total[second] += value
     if not total:
         raise MeasurementError(f"{cell} has no wiring capacitance")
     return total
