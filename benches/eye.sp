@@ -16,12 +16,12 @@ IREF vdd ibias pwl(0 0 {t_ramp} 20u)
 VDIG vdig 0 {vdd}
 
 .control
-save v(vdd) v(outp) v(outn) v(done) v(in_sig) v(xdut.xcore.gate_sig) v(xload.tail)
+save v(vdd) v(outp) v(outn) v(done) v(in_sig) v(xdut.xcore.gate_sig) v(xdut.xlai.tail_sig) v(data) v(los)
 * Steps are capped between edges, and ngspice shortens them at every clock and data edge.
-tran 10p 2.7u 0 250p
+tran 10p 3.23u 0 250p
 let vdiff = v(outp) - v(outn)
 let rb_drop = v(vdd) - v(xdut.xcore.gate_sig)
 let out_cm = 0.5 * (v(outp) + v(outn))
-wrdata eye.dat vdiff v(done) v(in_sig) v(xdut.xcore.gate_sig) rb_drop out_cm v(xload.tail)
+wrdata eye.dat vdiff v(done) v(in_sig) v(xdut.xcore.gate_sig) rb_drop out_cm v(xdut.xlai.tail_sig) v(data) v(los)
 .endc
 .end

@@ -35,14 +35,16 @@ FIT_SPAN = 1.5   # pole fit up to this multiple of the transistors' bandwidth
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # MODEL STIMULUS
-# The photodiode and the next stage are those of benches/include/frontend.sp.
+# The photodiode is that of benches/include/frontend.sp, and the load is the receiver's
+# threshold and first stage, at mid trim, on their own supply.
 MODEL_FRONTEND = f"""N1 in_sig outp outn d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine 0 fe
 CPD pd 0 {CPD}
 RPD pd in_sig {RPD}
 VLOAD vload 0 {{vdd}}
 ILOADREF vload load_ibias 20u
 XLOADBIAS load_ibias load_vbn load_vbs load_vbp vload 0 bias
-XLOAD outp outn load_outp load_outn load_vbn vload 0 gain_stage
+XLOADTH outp outn load_thp load_thn 0 vload 0 threshold
+XLOADLA outp outn load_thp load_thn 0 0 0 vload 0 load_la1p load_la1n load_vbn vload 0 la_input
 """
 
 
@@ -55,8 +57,10 @@ SWEEP = ([(code, FINE_ZERO, 0, 0) for code in CODES]
 def code_sources(vdd):
     lines = [f"VD{bit} d{bit} 0 {vdd if MID_CODE >> bit & 1 else 0}" for bit in range(6)]
     lines += [f"VF{bit} f{bit} 0 {vdd if FINE_ZERO >> bit & 1 else 0}" for bit in range(3)]
+    lines += [f"VLA{bit} la_trim{bit} 0 {vdd if bit == 3 else 0}" for bit in range(4)]
+    lines += [f"VLOS{bit} los_trim{bit} 0 {vdd if bit == 3 else 0}" for bit in range(4)]
     return "\n".join(lines + ["VRC round_coarse 0 0", "VRF round_fine 0 0", "VTEST test 0 0",
-                              "VCLK cmp_clk 0 0", "VEN cmp_en 0 0"])
+                              "VCLK cmp_clk 0 0", "VEN cmp_en 0 0", f"VDONE done 0 {vdd}"])
 
 
 def sweep_commands(vdd):

@@ -20,7 +20,7 @@ SIM = ROOT / "build" / "signoff"
 
 def eye_plot(out):
     data = read_wrdata(SIM / "runeye.sim.eye" / "spec" / "eye" / "tt" / "eye.dat",
-                       ["vdiff", "done", "in_sig", "m1_gate", "rb_drop", "out_cm", "next_tail"])
+                       ["vdiff", "done", "in_sig", "m1_gate", "rb_drop", "out_cm", "next_tail", "data", "los"])
     t, v = data["x"], data["vdiff"]
     eye = eye_opening(t, v, prbs7(BITS), BIT, START)
 

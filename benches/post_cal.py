@@ -6,11 +6,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from runeye_meas import MeasurementError, cycles_between, read_wrdata, rising_edges, window_mean
 from runeye_meas.landing import fine_step, landing_steps, values_before
+from runeye_meas.squelch import squelch_breaks, squelched
 from runeye_meas.waveform import OPERATING_POINTS, print_figure, print_operating_points
 
 IDLE_DELAY = 100e-9   # after done, for the preamp to drop out and the code to settle
 IDLE_WINDOW = 300e-9
-T_HOLD = 2.15e-6      # reset asserted again, as in the deck
+T_RELEASE = 200e-9    # reset released, as in the deck
+T_HOLD = 2.75e-6      # reset asserted again, as in the deck
 UNTRIMMED_WINDOW = (T_HOLD + 150e-9, T_HOLD + 290e-9)
 STROBES = 9           # six coarse and three fine comparisons
 STROBE_LEAD = 1e-9    # the output is read this long before each strobe
@@ -19,7 +21,8 @@ LANDING_SPAN = 8      # fine steps of untrimmed offset within which the landing 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 names = (["vdiff", "clk", "rst", "done", "idd"] + OPERATING_POINTS + ["cmp_clk"]
-         + [f"d{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(3)])
+         + [f"d{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(3)]
+         + [f"la_trim{bit}" for bit in range(4)] + [f"los_trim{bit}" for bit in range(4)] + ["los", "data"])
 data = read_wrdata(run / "calibration.dat", names)
 t = data["x"]
 
@@ -43,6 +46,10 @@ def code_at(at):
     return coarse, fine
 
 
+def trim_at(name, at):
+    return sum(logic_level(f"{name}{bit}", at) << bit for bit in range(4))
+
+
 middle = 0.5 * (start + stop)
 coarse, fine = code_at(middle)
 trimmed = window_mean(t, data["vdiff"], start, stop)
@@ -55,6 +62,12 @@ print_figure("offset_mv", abs(trimmed), 1e3)
 print_figure("residual_mv", trimmed, 1e3)
 print_figure("offset_raw_mv", abs(untrimmed), 1e3)
 print_figure("idd_ma", window_mean(t, data["idd"], start, stop), 1e3)
+
+# RECEIVER IN THE DARK
+print_figure("la_trim", trim_at("la_trim", middle))
+print_figure("los_trim", trim_at("los_trim", middle))
+print_figure("los", squelched(t, data["los"], data["data"], vdd, start, stop))
+print_figure("squelch_breaks", squelch_breaks(t, data["los"], data["data"], vdd, T_RELEASE, done_at))
 
 # LANDING, nominal devices only
 # The fine search's three trials give the fine step at this corner, and the untrimmed

@@ -18,7 +18,7 @@ GROUPS = [(name, None) for name in CORE_GROUPS] + [
     ("dac", r"xdut\.xdac\."),
     ("bias", r"xdut\.xbias\."),
     ("comparator", r"xdut\.xcmp\."),
-    ("next_stage", r"xload"),
+    ("receiver", r"xdut\.(xth|xlai|xla1|xla2|xcmos|xlos)\."),
 ]
 
 # device totals only: a MOS total ends in its model name, a resistor in its body or head

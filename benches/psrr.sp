@@ -9,18 +9,17 @@ VPDR pd_return 0 dc {vdd} ac 0
 IREF vdd ibias 20u
 IPD 0 pd dc 0 ac 0
 
-XDUT in_sig outp outn ibias d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse round_fine test
-+ cmp_clk cmp_en cmp_out pd_return vdd 0 runeye
+XDUT in_sig outp outn ibias d0 d1 d2 d3 d4 d5 f0 f1 f2 la_trim0 la_trim1 la_trim2 la_trim3
++ los_trim0 los_trim1 los_trim2 los_trim3 round_coarse round_fine test cmp_clk cmp_en done
++ cmp_out decision los_raw data los pd_return vdd 0 runeye
 
 * PHOTODIODE MODEL (current source, 0.5 pF to its return, 20 ohm)
 CPD pd pd_return 0.5p
 RPD pd in_sig 20
 
-* NEXT STAGE, on its own quiet supply
-VLOAD vload 0 {vdd}
-ILOADREF vload load_ibias 20u
-XLOADBIAS load_ibias load_vbn load_vbs load_vbp vload 0 bias
-XLOAD outp outn load_outp load_outn load_vbn vload 0 gain_stage
+* PIN LOADS
+CDATA data 0 20f
+CLOS los 0 20f
 
 .control
 op

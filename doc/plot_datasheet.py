@@ -26,8 +26,9 @@ DPI = 100
 SIZE_LIMIT = 80_000
 
 CAL_NAMES = (["vdiff", "clk", "rst", "done", "idd"] + OPERATING_POINTS + ["cmp_clk"]
-             + [f"d{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(3)])
-EYE_NAMES = ["vdiff", "done"] + OPERATING_POINTS
+             + [f"d{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(3)]
+             + [f"la_trim{bit}" for bit in range(4)] + [f"los_trim{bit}" for bit in range(4)] + ["los", "data"])
+EYE_NAMES = ["vdiff", "done"] + OPERATING_POINTS + ["data", "los"]
 
 
 def read_values(run):
@@ -169,7 +170,7 @@ def plot_calibration(run, values, out):
     clock.set_ylabel("V")
     clock.set_xlabel("time (us)")
     clock.legend(fontsize=7, loc="upper left", ncol=3)
-    clock.set_xlim(0.0, 2.45)
+    clock.set_xlim(0.0, 2.75)
     save(figure, out / "datasheet_calibration.png")
     return index
 

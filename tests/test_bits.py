@@ -8,6 +8,7 @@ from runeye_meas.bits import check_bits, crossings, edge_jitter, ready_time, res
 from runeye_meas.errors import MeasurementError
 from runeye_meas.eye import prbs7
 from runeye_meas.los import ramp_levels
+from runeye_meas.squelch import squelch_breaks, squelched
 from runeye_meas.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -225,3 +226,39 @@ def test_ramp_truncated_fails():
     keep = t < ramp[1] + 0.2e-6
     with pytest.raises(MeasurementError, match="truncated"):
         ramp_levels(t[keep], current[keep], vdiff[keep], threshold[keep], los[keep], VDD / 2, *ramp)
+
+
+# SQUELCH
+def squelch_record(gaps=(), pulses=()):
+    t = np.linspace(0, 3e-6, 3001)
+    los = np.full_like(t, VDD)
+    data = np.zeros_like(t)
+    for start, stop in gaps:
+        los[(t >= start) & (t < stop)] = 0
+    for start, stop in pulses:
+        data[(t >= start) & (t < stop)] = VDD
+    return t, los, data
+
+
+def test_squelch_holds():
+    t, los, data = squelch_record()
+    assert squelch_breaks(t, los, data, VDD, 0.2e-6, 2.3e-6) == 0
+    assert squelched(t, los, data, VDD, 0.2e-6, 2.3e-6) == 1
+
+
+def test_squelch_breaks_counted():
+    # a los gap that overlaps a data pulse is one break, a separate pulse another
+    t, los, data = squelch_record(gaps=[(1.0e-6, 1.4e-6)], pulses=[(1.2e-6, 1.3e-6), (2.0e-6, 2.01e-6)])
+    assert squelch_breaks(t, los, data, VDD, 0.2e-6, 2.3e-6) == 2
+    assert squelched(t, los, data, VDD, 0.2e-6, 2.3e-6) == 0
+
+
+def test_squelch_break_at_window_start():
+    t, los, data = squelch_record(gaps=[(0.0, 0.5e-6)])
+    assert squelch_breaks(t, los, data, VDD, 0.2e-6, 2.3e-6) == 1
+
+
+def test_squelch_outside_record_fails():
+    t, los, data = squelch_record()
+    with pytest.raises(MeasurementError, match="does not cover"):
+        squelch_breaks(t, los, data, VDD, 0.2e-6, 3.5e-6)
