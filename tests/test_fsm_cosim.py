@@ -13,9 +13,13 @@ LIBRARY = REPO / "build" / "rtl" / "cal_fsm_cosim.so"
 VDD = 1.8
 COARSE_BITS = 6
 FINE_BITS = 3
+TRIM_BITS = 4
 FIRST_FIRE_EDGE = 13
 FINE_START_EDGE = 24
-DONE_EDGE = 31
+TRIM_START_EDGE = 30
+FIRST_TRIM_DECISION_EDGE = 33
+TRIM_END_EDGE = 42
+DONE_EDGE = 43
 EDGE_LATENCY = 1e-9  # clk edge to bridged output, 0.3 ns expected
 LOAD_FAILURE = "d_cosim failed to load simulation binary"
 
@@ -23,6 +27,12 @@ STEP_UA = 2.0
 FINE_UA = 0.5
 ROUND_COARSE_UA = 1.0
 ROUND_FINE_UA = 0.25
+
+LA_STEP_MV = 1.0
+LA_ROUND_MV = 0.5
+LOS_STEP_MV = 1.0
+LOS_MID_MV = 5.0
+TEST_MV = 4.5
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
@@ -60,11 +70,22 @@ def rounded_codes(offset_ua):
     return coarse, fine
 
 
+def trim_codes(la_mv, dark_mv):
+    """Highest la_trim whose input less the rounding step is not above zero, and highest
+    los_trim whose reference is not above the level with the test current."""
+    la = max((code for code in range(2**TRIM_BITS)
+              if la_mv + LA_STEP_MV * (code - 8) - LA_ROUND_MV <= 0), default=0)
+    los = max((code for code in range(2**TRIM_BITS)
+               if LOS_MID_MV + LOS_STEP_MV * (code - 8) <= dark_mv + TEST_MV), default=0)
+    return la, los
+
+
 # SIMULATION
-def run_deck(folder, offset_ua):
+def run_deck(folder, offset_ua, la_mv, dark_mv):
     deck = DECK.read_text()
-    deck, count = re.subn(r"(?m)^\.param offset_ua=.*$", f".param offset_ua={offset_ua}", deck)
-    assert count == 1, "offset_ua parameter not found in the deck"
+    for name, value in (("offset_ua", offset_ua), ("la_mv", la_mv), ("dark_mv", dark_mv)):
+        deck, count = re.subn(rf"(?m)^\.param {name}=.*$", f".param {name}={value}", deck)
+        assert count == 1, f"{name} parameter not found in the deck"
     deck, count = re.subn(r'simulation="[^"]*"', f'simulation="{LIBRARY}"', deck)
     assert count == 1, "d_cosim simulation path not found in the deck"
 
@@ -133,28 +154,29 @@ def assert_one_pulse(waves, name, clock, rise_edge, fall_edge):
 
 
 # TESTS
-OFFSETS = [
-    pytest.param(-9.4, id="mid_range"),
-    pytest.param(63.6, id="low_end"),
-    pytest.param(-61.7, id="high_end"),
-    pytest.param(10.95, id="below_coarse_threshold"),
-    pytest.param(11.05, id="above_coarse_threshold"),
-    pytest.param(-9.77, id="below_fine_threshold"),
-    pytest.param(-9.73, id="above_fine_threshold"),
-    pytest.param(23.23, id="below_low_fine_threshold"),
-    pytest.param(23.27, id="above_low_fine_threshold"),
-    pytest.param(80.0, id="clamped_low"),
-    pytest.param(-80.0, id="clamped_high"),
+# front-end offset (uA), limiting amplifier input (mV), thp - thn in the dark (mV)
+CASES = [
+    pytest.param(-9.4, 0.3, 0.2, id="mid_range"),
+    pytest.param(63.6, 9.0, -9.0, id="low_end"),
+    pytest.param(-61.7, -9.0, 9.0, id="high_end"),
+    pytest.param(10.95, 3.48, 2.48, id="below_coarse_threshold"),
+    pytest.param(11.05, 3.52, 2.52, id="above_coarse_threshold"),
+    pytest.param(-9.77, -4.52, -6.52, id="below_fine_threshold"),
+    pytest.param(-9.73, -4.48, -6.48, id="above_fine_threshold"),
+    pytest.param(23.23, 0.48, 3.98, id="below_low_fine_threshold"),
+    pytest.param(23.27, 0.52, 4.02, id="above_low_fine_threshold"),
+    pytest.param(80.0, 20.0, -20.0, id="clamped_low"),
+    pytest.param(-80.0, -20.0, 20.0, id="clamped_high"),
 ]
 
 
-@pytest.mark.parametrize("offset_ua", OFFSETS)
-def test_fsm_cosim(tmp_path, offset_ua):
+@pytest.mark.parametrize("offset_ua, la_mv, dark_mv", CASES)
+def test_fsm_cosim(tmp_path, offset_ua, la_mv, dark_mv):
     error = build_library()
     if error:
         pytest.fail(error)
 
-    waves = Waves(run_deck(tmp_path, offset_ua))
+    waves = Waves(run_deck(tmp_path, offset_ua, la_mv, dark_mv))
 
     # reset state
     releases = waves.edges("rst_n")
@@ -163,6 +185,8 @@ def test_fsm_cosim(tmp_path, offset_ua):
     in_reset = waves.index_at(release) - 1
     assert waves.word_at("c", COARSE_BITS, in_reset) == 32
     assert waves.word_at("f", FINE_BITS, in_reset) == 3
+    assert waves.word_at("l", TRIM_BITS, in_reset) == 8
+    assert waves.word_at("s", TRIM_BITS, in_reset) == 8
     for name in ("cmp_en", "cmp_clk", "done", "round_coarse", "round_fine", "test"):
         assert not waves.high(name, in_reset), f"{name} high in reset"
 
@@ -176,8 +200,8 @@ def test_fsm_cosim(tmp_path, offset_ua):
     assert waves.edges("done", rising=False) == []
     assert_one_pulse(waves, "cmp_en", clock, 1, DONE_EDGE)
     assert_one_pulse(waves, "round_coarse", clock, 1, FINE_START_EDGE)
-    assert_one_pulse(waves, "round_fine", clock, FINE_START_EDGE, DONE_EDGE)
-    assert max(waves.columns["test"]) < VDD / 2, "test went high"
+    assert_one_pulse(waves, "round_fine", clock, FINE_START_EDGE, TRIM_START_EDGE)
+    assert_one_pulse(waves, "test", clock, TRIM_START_EDGE, TRIM_END_EDGE)
 
     # comparator clock, one strobe a bit
     strobes = COARSE_BITS + FINE_BITS
@@ -190,12 +214,17 @@ def test_fsm_cosim(tmp_path, offset_ua):
         assert 0 < fires[bit] - fire_edge < EDGE_LATENCY
         assert 0 < samples[bit] - sample_edge < EDGE_LATENCY
 
-    # fine code held at its zero until the fine search
+    # fine code held at its zero until the fine search, trims at their first trial until
+    # the first trim decision
     before_fine = waves.index_at(clock[FINE_START_EDGE - 1]) - 1
     assert waves.word_at("f", FINE_BITS, before_fine) == 3
+    before_trim = waves.index_at(clock[FIRST_TRIM_DECISION_EDGE - 1]) - 1
+    assert waves.word_at("l", TRIM_BITS, before_trim) == 8
+    assert waves.word_at("s", TRIM_BITS, before_trim) == 8
 
     # final codes, held after done
     coarse, fine = rounded_codes(offset_ua)
+    la, los = trim_codes(la_mv, dark_mv)
     after_done = waves.index_at(done_at + EDGE_LATENCY)
     last = len(waves.time) - 1
     for index in (after_done, last):
@@ -204,6 +233,10 @@ def test_fsm_cosim(tmp_path, offset_ua):
             f"codes {reached}, residual {coarse_residual_ua(reached[0], offset_ua) + FINE_UA * (reached[1] - 3):.2f} uA, "
             f"expected {(coarse, fine)}"
         )
-    for name in [f"c{bit}" for bit in range(COARSE_BITS)] + [f"f{bit}" for bit in range(FINE_BITS)]:
+        trims = waves.word_at("l", TRIM_BITS, index), waves.word_at("s", TRIM_BITS, index)
+        assert trims == (la, los), f"la_trim and los_trim {trims}, expected {(la, los)}"
+    names = ([f"c{bit}" for bit in range(COARSE_BITS)] + [f"f{bit}" for bit in range(FINE_BITS)]
+             + [f"{prefix}{bit}" for prefix in "ls" for bit in range(TRIM_BITS)])
+    for name in names:
         assert waves.edges(name, after=done_at) == []
         assert waves.edges(name, rising=False, after=done_at) == []

@@ -63,7 +63,8 @@ def test_clean_fsm(tmp_path):
 
 # REGISTERS LEFT OUT OF THE RESET
 @pytest.mark.parametrize("register", [
-    "code", "fine", "trial", "fine_trial", "round_coarse", "round_fine", "test", "cmp_clk", "cmp_en", "done",
+    "code", "fine", "la_trim", "los_trim", "trial", "fine_trial", "trim_trial",
+    "round_coarse", "round_fine", "test", "cmp_clk", "cmp_en", "done",
 ])
 def test_missing_reset_seen_at_outputs(tmp_path, register):
     result, figures = run_bench(without_reset(tmp_path, register), tmp_path)
@@ -72,8 +73,9 @@ def test_missing_reset_seen_at_outputs(tmp_path, register):
 
 
 # Without their reset these leave every output known but the sequence wrong, which the bench sees.
-# An unknown in_fine takes the else branch in simulation, so the FSM runs the fine search first.
-@pytest.mark.parametrize("register", ["state", "settle_count", "in_fine"])
+# An unknown in_fine takes the else branch in simulation, so the FSM runs the fine search first,
+# and an unknown trim_count never reaches its wait, so the trims never end.
+@pytest.mark.parametrize("register", ["state", "settle_count", "in_fine", "trim_count"])
 def test_missing_reset_seen_by_bench(tmp_path, register):
     result, figures = run_bench(without_reset(tmp_path, register), tmp_path)
     assert result.returncode == 0, result.stderr

@@ -17,8 +17,8 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
 # Large enough for two met4 and two met5 straps of the stock grid.
-export DIE_AREA      = 0 0 80 80
-export CORE_AREA     = 10 10 70 70
+export DIE_AREA      = 0 0 100 100
+export CORE_AREA     = 10 10 90 90
 export PLACE_DENSITY = 0.50
 
 # REPAIR

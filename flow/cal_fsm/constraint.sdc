@@ -18,6 +18,11 @@ set_load 0.02 [all_outputs]
 set_input_delay -max 15 -clock clk [get_ports cmp]
 set_input_delay -min 0.5 -clock clk [get_ports cmp]
 
+# RECEIVER DECISIONS
+# decision and los_raw come from continuous-time comparators with no relation to clk, and each
+# enters only the first flop of its own two-flop synchronizer, so neither path is timed.
+set_false_path -from [get_ports {decision los_raw}]
+
 # RESET
 # rst_n comes from the bench through kit buffers and is timed as a clocked input,
 # so recovery and removal are checked at both corners.
@@ -25,7 +30,7 @@ set_input_delay -max 10 -clock clk [get_ports rst_n]
 set_input_delay -min 0.5 -clock clk [get_ports rst_n]
 
 # OUTPUTS
-# code, fine, round_coarse, round_fine, test, cmp_clk and cmp_en drive kit buffers of the
-# analog blocks, and done goes off the block.
+# code, fine, la_trim, los_trim, round_coarse, round_fine, test, cmp_clk, cmp_en and done
+# drive kit buffers of the analog blocks, and done also goes off the block.
 set_output_delay -max 10 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
