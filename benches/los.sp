@@ -16,14 +16,14 @@ VDIG vdig 0 {vdd}
 
 * RAMP, up and down once after calibration is done; VIPD reads the photocurrent
 .param t_start = 2.4u
-.param t_rise = 1u
+.param t_rise = 2u
 .param i_peak = 3u
 IPD 0 pd_src pwl(0 0 {t_start} 0 {t_start + t_rise} {i_peak} {t_start + 2 * t_rise} 0)
 VIPD pd_src pd 0
 
 .control
 save v(done) v(los) v(outp) v(outn) v(xdut.thp) v(xdut.thn) i(VIPD)
-tran 1n 4.5u 0 2n
+tran 1n 6.5u 0 2n
 let vdiff = v(outp) - v(outn)
 let thdiff = v(xdut.thp) - v(xdut.thn)
 let ipd = i(VIPD)

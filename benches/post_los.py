@@ -8,7 +8,7 @@ from runeye_meas import MeasurementError, read_wrdata, rising_edges
 from runeye_meas.los import ramp_levels
 from runeye_meas.waveform import print_figure
 
-RAMP = (2.4e-6, 3.4e-6, 4.4e-6)   # start, peak and end, as in the deck
+RAMP = (2.4e-6, 4.4e-6, 6.4e-6)   # start, peak and end, as in the deck
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])

@@ -32,7 +32,8 @@ def ramp_levels(t, photocurrent, vdiff, thdiff, los, threshold, ramp_start, ramp
     """Clear and set levels of a loss-of-signal detector from a slow ramp of mean photocurrent.
 
     The photocurrent rises from ramp_start to ramp_peak and falls back by ramp_end. los must
-    clear exactly once on the rise and set exactly once on the fall. The low-pass threshold
+    clear exactly once on the rise and set exactly once on the fall or after it, while the
+    threshold still decays. The low-pass threshold
     (thdiff) lags the ramp, so each level is read lag-free: the threshold difference at the
     toggle is mapped back to photocurrent through the front end's own output (vdiff) on the
     same ramp. Returns the set and clear levels (A) and their ratio in dB.
@@ -51,7 +52,7 @@ def ramp_levels(t, photocurrent, vdiff, thdiff, los, threshold, ramp_start, ramp
     sets = sets[sets >= ramp_start]
     if len(clears) != 1 or not clears[0] < ramp_peak:
         raise MeasurementError(f"los clears {len(clears)} times after the ramp starts, once on the rise expected")
-    if len(sets) != 1 or not ramp_peak < sets[0] <= ramp_end:
+    if len(sets) != 1 or not ramp_peak < sets[0]:
         raise MeasurementError(f"los sets {len(sets)} times after the ramp starts, once on the fall expected")
 
     rise = (t >= ramp_start) & (t <= ramp_peak)
