@@ -85,7 +85,7 @@ RANGE := benches/range.toml
 
 blocks: setup
 	mkdir -p build/blocks
-	signoff sim $(BLOCKS) comparator dac core_op -j 2 --out build/blocks/nominal > build/blocks/nominal.log 2>&1 \
+	signoff sim $(BLOCKS) comparator dac core_op limiting los_detector -j 2 --out build/blocks/nominal > build/blocks/nominal.log 2>&1 \
 	  || { cat build/blocks/nominal.log; exit 1; }
 	signoff sim $(BLOCKS) comparator --corner tt,ss_cold --samples 40 -j 2 --out build/blocks/comparator \
 	  > build/blocks/comparator.log 2>&1 || { cat build/blocks/comparator.log; exit 1; }

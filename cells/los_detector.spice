@@ -46,28 +46,28 @@ XSW3M mid los_trim3 src3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * REFERENCE DIVIDER
 * Each side runs hi - Rb - lo - Ra - mid with identical segments, three in parallel for Ra and
 * eight in parallel for Rb, so (Ra + Rb) / Ra = 11/8 whatever the sheet resistance.
-XRAP0 refp_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=11.4      ; 2.85 k a segment, Ra = 0.95 k for 0.95 mV a unit
-XRAP1 refp_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRAP2 refp_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP0 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP1 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP2 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP3 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP4 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP5 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP6 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBP7 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRAN0 refn_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRAN1 refn_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRAN2 refn_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN0 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN1 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN2 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN3 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN4 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN5 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN6 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-XRBN7 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=11.4
+XRAP0 refp_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=10.0      ; 2.5 k a segment, Ra = 0.84 k, about 1 mV a unit with the pairs' gm ratio
+XRAP1 refp_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRAP2 refp_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP0 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP1 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP2 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP3 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP4 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP5 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP6 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBP7 refp_hi refp_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRAN0 refn_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRAN1 refn_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRAN2 refn_lo mid vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN0 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN1 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN2 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN3 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN4 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN5 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN6 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
+XRBN7 refn_hi refn_lo vss sky130_fd_pr__res_high_po w=1.41 l=10.0
 XRCM0 mid cm1 vss sky130_fd_pr__res_high_po w=1.41 l=51.6         ; four 11.9 k segments, 20 uA puts mid near 0.95 V
 XRCM1 cm1 cm2 vss sky130_fd_pr__res_high_po w=1.41 l=51.6
 XRCM2 cm2 cm3 vss sky130_fd_pr__res_high_po w=1.41 l=51.6
@@ -76,14 +76,14 @@ XRCM3 cm3 vss vss sky130_fd_pr__res_high_po w=1.41 l=51.6
 * HYSTERESIS TAPS
 * The reference pair's gates take the lo taps, or the hi taps while hyst is high. The
 * switches carry no DC current, so their resistance does not enter the ratio.
-XTLPN refp hyst_b refp_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; no DC current, the size only sets the settling of the pair's gate
-XTLPP refp hyst refp_lo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; the nfet is weak at 0.95 V on 1.65 V
-XTHPN refp hyst refp_hi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTHPP refp hyst_b refp_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTLNN refn hyst_b refn_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTLNP refn hyst refn_lo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTHNN refn hyst refn_hi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTHNP refn hyst_b refn_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTLPN refp hyst_b refp_lo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt and wide, the switch and the pair's 1.5 pF gate set the settling after a code change
+XTLPP refp hyst refp_lo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; both halves are weak at 0.95 V on 1.65 V, lvt carries it
+XTHPN refp hyst refp_hi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTHPP refp hyst_b refp_hi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTLNN refn hyst_b refn_lo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTLNP refn hyst refn_lo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTHNN refn hyst refn_hi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTHNP refn hyst_b refn_hi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FIRST STAGE
 * Signal pair on thp/thn and reference pair on refp/refn into one pair of loads, each pair
@@ -92,7 +92,7 @@ XMINP0 s1_n thp tail_in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 p
 XMINP1 s1_n thp tail_in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMINN0 s1_p thn tail_in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMINN1 s1_p thn tail_in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMRFP0 s1_p refp tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 240 um2 a side, driven from 1 k so its gate costs nothing
+XMRFP0 s1_p refp tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 240 um2 a side, driven from about 1 k, so its gate costs little time
 XMRFP1 s1_p refp tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRFP2 s1_p refp tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRFP3 s1_p refp tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -104,31 +104,28 @@ XMRFN2 s1_n refn tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8
 XMRFN3 s1_n refn tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRFN4 s1_n refn tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRFN5 s1_n refn tail_ref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMTIN tail_in vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; one vbn unit, 10 uA
-XMTRF tail_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRL1P0 vdd l1p1 vss sky130_fd_pr__res_high_po w=1.41 l=54.3          ; four 12.5 k segments, 0.5 V drop at 10 uA
-XRL1P1 l1p1 l1p2 vss sky130_fd_pr__res_high_po w=1.41 l=54.3
-XRL1P2 l1p2 l1p3 vss sky130_fd_pr__res_high_po w=1.41 l=54.3
-XRL1P3 l1p3 s1_p vss sky130_fd_pr__res_high_po w=1.41 l=54.3
-XRL1N0 vdd l1n1 vss sky130_fd_pr__res_high_po w=1.41 l=54.3
-XRL1N1 l1n1 l1n2 vss sky130_fd_pr__res_high_po w=1.41 l=54.3
-XRL1N2 l1n2 l1n3 vss sky130_fd_pr__res_high_po w=1.41 l=54.3
-XRL1N3 l1n3 s1_n vss sky130_fd_pr__res_high_po w=1.41 l=54.3
+XMTINA tail_in vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; four vbn units, 40 uA for 12.5 k loads
+XMTINB tail_in vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTINC tail_in vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTIND tail_in vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTRFA tail_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTRFB tail_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTRFC tail_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTRFD tail_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRL1P s1_p vdd vss sky130_fd_pr__res_high_po w=1.41 l=54.3   ; 12.5 k, 0.5 V drop at 40 uA
+XRL1N s1_n vdd vss sky130_fd_pr__res_high_po w=1.41 l=54.3
 
 * SECOND STAGE
-XM2P0 s2_n s1_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; 40 um2 a side, its offset divided by the first stage's gain of about 5.7
+XM2P0 s2_n s1_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; 40 um2 a side, its offset divided by the first stage's gain
 XM2P1 s2_n s1_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2N0 s2_p s1_n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2N1 s2_p s1_n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMT2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; 10 uA
-XRL2P0 vdd l2p1 vss sky130_fd_pr__res_high_po w=1.41 l=109.8         ; four 25 k segments, 0.5 V drop at 5 uA
-XRL2P1 l2p1 l2p2 vss sky130_fd_pr__res_high_po w=1.41 l=109.8
-XRL2P2 l2p2 l2p3 vss sky130_fd_pr__res_high_po w=1.41 l=109.8
-XRL2P3 l2p3 s2_p vss sky130_fd_pr__res_high_po w=1.41 l=109.8
-XRL2N0 vdd l2n1 vss sky130_fd_pr__res_high_po w=1.41 l=109.8
-XRL2N1 l2n1 l2n2 vss sky130_fd_pr__res_high_po w=1.41 l=109.8
-XRL2N2 l2n2 l2n3 vss sky130_fd_pr__res_high_po w=1.41 l=109.8
-XRL2N3 l2n3 s2_n vss sky130_fd_pr__res_high_po w=1.41 l=109.8
+XMT2A tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; four units, 40 uA
+XMT2B tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2C tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2D tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRL2P s2_p vdd vss sky130_fd_pr__res_high_po w=1.41 l=109.8   ; 25 k, 0.5 V drop at 20 uA
+XRL2N s2_n vdd vss sky130_fd_pr__res_high_po w=1.41 l=109.8
 
 * THIRD STAGE
 * Mirror-loaded pair, o3 rises with s2_p - s2_n

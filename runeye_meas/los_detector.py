@@ -111,7 +111,7 @@ def gating(t, los, raw, done, supply, margin=0.1, settle=5e-9):
     Returns the lowest los while done is low (it must stay high; None if done is never low) and
     the largest distance of los from its expected level after done has been high for `settle`,
     in volts. Points within `settle` of an edge of raw are left out, where the gates are still
-    switching.
+    switching, and so are the samples on either side of each edge.
     """
     t, los = check_trace(t, los, "los")
     for values, label in ((raw, "los_raw"), (done, "done")):
@@ -132,6 +132,11 @@ def gating(t, los, raw, done, supply, margin=0.1, settle=5e-9):
         steady &= t > done_rises[0] + settle
     for edge in raw_edges:
         steady &= np.abs(t - edge) > settle
+
+    # A coarse time step can leave a sample mid-swing farther than settle from the interpolated edge.
+    around = np.searchsorted(t, raw_edges)
+    steady[np.clip(around - 1, 0, len(t) - 1)] = False
+    steady[np.clip(around, 0, len(t) - 1)] = False
     if not np.any(steady):
         return lowest, 0.0
     expected = np.where(raw[steady] > half, supply, 0.0)
@@ -139,3 +144,23 @@ def gating(t, los, raw, done, supply, margin=0.1, settle=5e-9):
     if worst > margin * supply:
         raise MeasurementError(f"los is {worst:.3g} V from los_raw with done high")
     return lowest, worst
+
+
+def trim_responses(t, raw, threshold, steps, window):
+    """Time from each code step to the comparator's edge in the expected direction.
+
+    steps holds (time, rising) pairs, rising True where raw must go from low to high. raw must
+    sit on the far side of threshold just before each step and cross exactly once within
+    `window` after it. Returns an array of times in seconds.
+    """
+    t, raw = check_trace(t, raw, "comparator output")
+    raw = np.asarray(raw, dtype=float)
+    times = []
+    for step, rising in steps:
+        if not (t[0] < step and step + window <= t[-1]):
+            raise MeasurementError(f"the code step at {step:.4g} s lies outside the record (truncated)")
+        before = float(np.interp(step, t, raw))
+        if (before > threshold) == rising:
+            raise MeasurementError(f"the output is already {'high' if rising else 'low'} at the code step at {step:.4g} s")
+        times.append(response_time(t, raw, threshold, step, step + window))
+    return np.array(times)

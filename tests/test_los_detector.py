@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from runeye_meas import MeasurementError, read_wrdata
-from runeye_meas.los_detector import code_references, gating, hysteresis_levels, response_time, step_and_span
+from runeye_meas.los_detector import code_references, gating, hysteresis_levels, response_time, step_and_span, trim_responses
 
 PERIOD = 4.4e-6
 RISE = (0.2e-6, 2.2e-6)
@@ -153,3 +153,17 @@ def test_gating_fails_when_los_ignores_los_raw_after_done():
     done = np.where(t > 1.1e-6, SUPPLY, 0.0)
     with pytest.raises(MeasurementError, match="from los_raw"):
         gating(t, np.full_like(t, SUPPLY), raw, done, SUPPLY)
+
+
+# TRIM STEPS
+def test_trim_responses():
+    t = np.arange(0, 600e-9, 0.2e-9)
+    raw = np.where((t > 125e-9) & (t < 424e-9), 0.0, SUPPLY)
+    times = trim_responses(t, raw, SUPPLY / 2, [(100e-9, False), (400e-9, True)], 140e-9)
+    assert times == pytest.approx([25e-9, 24e-9], abs=0.3e-9)
+    with pytest.raises(MeasurementError, match="already"):
+        trim_responses(t, raw, SUPPLY / 2, [(100e-9, True)], 140e-9)
+    with pytest.raises(MeasurementError, match="does not change"):
+        trim_responses(t, raw, SUPPLY / 2, [(200e-9, True)], 140e-9)
+    with pytest.raises(MeasurementError, match="truncated"):
+        trim_responses(t[t < 450e-9], raw[t < 450e-9], SUPPLY / 2, [(400e-9, True)], 140e-9)

@@ -1,4 +1,4 @@
-Loss-of-signal detector reference per trim code, hysteresis, response, supply current, gating of los and input capacitance
+Loss-of-signal detector reference per trim code, hysteresis, response to input and trim steps, supply current, gating of los and input capacitance
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * vcm comes from the corner, as the front end's output common mode at that corner
@@ -28,11 +28,15 @@ RINN thn_src thn {rsource}
 
 * CONTROLS THROUGH KIT BUFFERS
 * Each source is 0 or 1 and scaled to the supply in front of its buffer. The trim bits count
-* up one code every 4.4 us of the sweep.
-VT0 bit0 0 pulse(0 1 4.4u 1n 1n 4.399u 8.8u)
-VT1 bit1 0 pulse(0 1 8.8u 1n 1n 8.799u 17.6u)
-VT2 bit2 0 pulse(0 1 17.6u 1n 1n 17.599u 35.2u)
-VT3 bit3 0 pulse(0 1 35.2u 1n 1n 35.199u 70.4u)
+* up one code every 4.4 us of the sweep. VS0 to VS3 add the code sequence of the trim steps.
+VT0 bit0 seq0 pulse(0 1 4.4u 1n 1n 4.399u 8.8u)
+VT1 bit1 seq1 pulse(0 1 8.8u 1n 1n 8.799u 17.6u)
+VT2 bit2 seq2 pulse(0 1 17.6u 1n 1n 17.599u 35.2u)
+VT3 bit3 seq3 pulse(0 1 35.2u 1n 1n 35.199u 70.4u)
+VS0 seq0 0 dc 0 pwl(0 0 1 0)
+VS1 seq1 0 dc 0 pwl(0 0 1 0)
+VS2 seq2 0 dc 0 pwl(0 0 1 0)
+VS3 seq3 0 dc 0 pwl(0 0 1 0)
 VDONE done_bit 0 dc 0 pwl(0 0 1 0)
 ET0 t0_in 0 bit0 0 {vdd}
 ET1 t1_in 0 bit1 0 {vdd}
@@ -53,10 +57,15 @@ CLOS los 0 20f
 .control
 save v(thp) v(thn) v(thp_src) v(los_raw) v(los) v(done) vdd#branch v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n)
 save v(xdut.tail_in) v(xdut.tail_ref) v(xdut.tail2) v(xdut.tail3) v(xdut.mid) v(xdut.refp) v(xdut.refn) v(xdut.d3) v(xdut.src3)
+save v(los_trim3) v(vbp)
 
 * Vectors made before the first analysis live in the constant plot and outlast every run.
 let half = @vdd[dc] / 2
 let ref8 = 0
+let ref6 = 0
+let ref4 = 0
+let level_a = 0
+let level_b = 0
 let low_v = 0
 let high_v = 0
 let below_v = 0
@@ -79,6 +88,14 @@ wrdata sweep.dat vdiff v(los_raw) v(los)
 meas tran cross_up when v(los_raw) = $&half fall = 1 from = 35.2u to = 37.6u
 meas tran cross_down when v(los_raw) = $&half rise = 1 from = 37.6u to = 39.6u
 let ref8 = 0.5 * ((-6e-3 + 12e3 * (cross_up - 35.4e-6)) + (18e-3 - 12e3 * (cross_down - 37.6e-6)))
+
+* and those of codes 4 and 6 place the trim steps
+meas tran cross_up when v(los_raw) = $&half fall = 1 from = 17.6u to = 20.0u
+meas tran cross_down when v(los_raw) = $&half rise = 1 from = 20.0u to = 22.0u
+let ref4 = 0.5 * ((-6e-3 + 12e3 * (cross_up - 17.8e-6)) + (18e-3 - 12e3 * (cross_down - 20.0e-6)))
+meas tran cross_up when v(los_raw) = $&half fall = 1 from = 26.4u to = 28.8u
+meas tran cross_down when v(los_raw) = $&half rise = 1 from = 28.8u to = 30.8u
+let ref6 = 0.5 * ((-6e-3 + 12e3 * (cross_up - 26.6e-6)) + (18e-3 - 12e3 * (cross_down - 28.8e-6)))
 
 * code 8 held for the rest
 alter @vsweep[pulse] = [ 0 0 0 1n 1n 1 2 ]
@@ -128,5 +145,25 @@ let idd = -i(VDD)
 let vdiff = v(thp) - v(thn)
 wrdata ramp.dat vdiff v(los_raw) v(los) v(done) idd
 echo "$&ramp_top" > ramp_top.txt
+
+* TRIM STEPS
+* done low, a new code every 150 ns or more as in the FSM's search. Level A lies 0.75 mV below
+* the reference of code 8, so los_raw starts high and falls after 8 to 4 and 8 to 6. Level B
+* lies 0.75 mV above that of code 4, so it starts low and rises after 4 to 8 and 4 to 6. The
+* moves back between them are not timed.
+let level_a = ref8 - 0.75e-3
+let level_b = ref4 + 0.75e-3
+alter @vt3[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vs3[pwl] = [ 0 1 400n 1 400.1n 0 550n 0 550.1n 1 800n 1 800.1n 0 950n 0 950.1n 1 1200n 1 1200.1n 0 1500n 0 1500.1n 1 1650n 1 1650.1n 0 ]
+alter @vs2[pwl] = [ 0 0 400n 0 400.1n 1 550n 1 550.1n 0 800n 0 800.1n 1 950n 1 950.1n 0 1200n 0 1200.1n 1 1500n 1 1500.1n 0 1650n 0 1650.1n 1 ]
+alter @vs1[pwl] = [ 0 0 800n 0 800.1n 1 950n 1 950.1n 0 1900n 0 1900.1n 1 2050n 1 2050.1n 0 ]
+alter @vdiff[pwl] = [ 0 $&level_a 1200n $&level_a 1200.1n $&level_b ]
+alter @vdone[pwl] = [ 0 0 1 0 ]
+alter @vdiff[dc] = level_a
+tran 0.2n 2200n
+let vdiff = v(thp) - v(thn)
+wrdata trim.dat vdiff v(los_raw) v(los_trim3) v(xdut.refp) v(xdut.refn) v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n) v(xdut.mid) v(vbp)
+echo "# level_a level_b" > trim_levels.txt
+echo "$&level_a $&level_b" >> trim_levels.txt
 .endc
 .end

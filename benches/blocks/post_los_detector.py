@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from runeye_meas import MeasurementError, read_wrdata, window_mean
-from runeye_meas.los_detector import code_references, gating, hysteresis_levels, response_time, step_and_span
+from runeye_meas.los_detector import code_references, gating, hysteresis_levels, response_time, step_and_span, trim_responses
 from runeye_meas.table import read_table
 from runeye_meas.waveform import print_figure
 
@@ -22,6 +22,8 @@ HIGH_WINDOW = (60e-9, 95e-9)    # los_raw high, done low
 LOW_WINDOW = (250e-9, 295e-9)   # los_raw low, done low
 CODE_FOR_RATIO = 8
 RAMP_START = 1e-6       # done has been high for 0.5 us
+TRIM_STEPS = {"8to4": (400e-9, False), "8to6": (800e-9, False), "4to8": (1500e-9, True), "4to6": (1900e-9, True)}
+TRIM_WINDOW = 140e-9    # the next code follows 150 ns after a step
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -82,3 +84,13 @@ print_figure("vref8_mv", window_mean(t, step["refp"] - step["refn"], *LOW_WINDOW
 
 # INPUT CAPACITANCE PER SIDE
 print_figure("cin_ff", float(read_table(run / "cin.txt", 1)[0, 0]), 1e15)
+
+# RESPONSE TO TRIM STEPS
+trim_run = read_wrdata(run / "trim.dat", ["vdiff", "los_raw", "los_trim3", "refp", "refn", "s1_p", "s1_n", "s2_p", "s2_n", "mid", "vbp"])
+level_a, level_b = read_table(run / "trim_levels.txt", 2)[0]
+times = trim_responses(trim_run["x"], trim_run["los_raw"], half, TRIM_STEPS.values(), TRIM_WINDOW)
+for name, time in zip(TRIM_STEPS, times):
+    print_figure(f"trim_{name}_ns", time, 1e9)
+print_figure("trim_response_ns", times.max(), 1e9)
+overdrives = [level_a - references[4], level_a - references[6], references[8] - level_b, references[6] - level_b]
+print_figure("trim_overdrive_min_mv", min(overdrives), 1e3)
