@@ -23,7 +23,7 @@ eye = eye_opening(data["x"], data["vdiff"], prbs7(BITS), BIT, START)
 print_figure("eye_pct", eye["opening_pct"])
 print_figure("eye_swing_mv", eye["swing"], 1e3)
 print_figure("eye_mid_mv", eye["mid"], 1e3)
-print_operating_points(data, done[0] + 20e-9, START)
+print_operating_points(data, done[0] + 5e-9, START)
 
 # DATA AT OVERLOAD
 clears = falling_edges(data["x"], data["los"], vdd / 2)

@@ -1,17 +1,24 @@
 # Runeye
 
-Runeye is a self-calibrating optical receiver front end for a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with deep n-well source followers drives the next stage. At every power-up a current-steering trim DAC (six coarse bits of 1 uA and three fine bits of 0.25 uA), a preamplified StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark, and then hold the code and power the comparator down.
+Runeye is a self-calibrating optical receiver for a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with deep n-well source followers drives the front end's outputs `outp` and `outn`. At every power-up a current-steering trim DAC (six coarse bits of 1 uA and three fine bits of 0.25 uA), a preamplified StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark, and then hold the code and power the comparator down.
+
+Behind the front end sits the receiver. Because the dark output is nulled, the mean of `outp - outn` is the mean photocurrent times the transimpedance. An RC low-pass on each output (`threshold`, about 200 ns) gives that mean, which is the decision threshold for data of equal ones and zeros, and the limiting amplifier's first stage subtracts it from the signal with a second input pair. Two more stages and a CMOS output stage give the full-swing `decision`, and the pin `data` is `decision` gated by `done` and by `los`. The same mean drives a loss-of-signal comparator with hysteresis, whose reference is trimmed at power-up against a 1.25 uA test current from the DAC, so that its levels are in photocurrent at every corner. The FSM trims the limiting amplifier's offset and the loss-of-signal reference after the front end's own offset, 43 cycles in all.
 
 ```
  Ipd ─┬─ 0.5p to pd_return           rgc_core                    gain_stage
       └─ 20 Ω ── in_sig ──► RGC  M1 MB RB RSB RD MS ── out_sig ──┐
-                                                                 ├──► pair, RL, tail ──► followers ──► outp/outn ──► next stage
-  pd_return ─ MIM 0.5p ── in_rep ► replica RGC ─────── out_rep ──┘                                 │
-                  ▲       ▲                                                                        └──► comparator ──► cmp_out
-                  └─ dac ─┘  6 + 3 bits, 1 and 0.25 uA units, rounding while searching                  (preamp, StrongARM, SR latch)
-                      ▲                                                                                     │
-                      d, f, round_coarse, round_fine ◄── cal_fsm (SystemVerilog, d_cosim with Verilator) ◄──┘
- ibias 20 uA ──► bias ──► vbn, vbs, vbp            clk 20 MHz, rst_n ──► cmp_clk, cmp_en, done
+                                                                 ├──► pair, RL, tail ──► followers ──► outp/outn ──┬──► comparator ──► cmp_out
+  pd_return ─ MIM 0.5p ── in_rep ► replica RGC ─────── out_rep ──┘                                                 │    (preamp, StrongARM, SR latch)
+                  ▲       ▲                                                                                        │
+                  └─ dac ─┘  6 + 3 bits, 1 and 0.25 uA units, rounding while searching, 1.25 uA test current       │
+                                                                                                                   │
+   outp/outn ──┬──────────────────────────────► la_input ──► la_stage ──► la_stage ──► to_cmos ──┬──► decision ──► cal_fsm
+               │                                  ▲ thp/thn, la_trim, round                       └──► data (pin, squelched)
+               └──► threshold (R C per side, ──► thp/thn ──► los_detector ──┬──► los_raw ──► cal_fsm
+                    R shorted while cmp_en)                    ▲ los_trim   └──► los (pin, high until done)
+
+ cal_fsm (SystemVerilog, d_cosim with Verilator): clk 20 MHz, rst_n ──► code, fine, la_trim, los_trim, round_coarse, round_fine, test, cmp_clk, cmp_en, done
+ ibias 20 uA ──► bias ──► vbn, vbs, vbp
 ```
 
 ## Results

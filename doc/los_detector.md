@@ -142,6 +142,10 @@ Design failure notes: "LOS comparator mirror load with a standard PMOS", "LOS re
 - `los_raw` follows the input with no hysteresis until `done`, so it can toggle on noise near the reference during the search. The FSM's synchronizer takes care of the timing, and a wrong decision there costs at most one trim step.
 - After a code change with 1 mV or more of overdrive, `los_raw` settles within 16 ns at every corner, well inside the 50 ns after which the FSM samples it. A smaller overdrive can be resolved late, which costs at most one step.
 
+## Squelch until done
+
+The pin `los` is `los_raw` or not `done`, so calibration's trial codes and its test current never reach it. The project's row `squelch_until_done` (the `cal` bench counts the stretches between reset release and `done` in which `los` is not high or `data` not low) guards this. To show that the row can fail, `tests/faults/los_pin_without_done.patch` ties the output gate's `done` input to vdd, so that the pin follows `los_raw` from reset on. Applied by hand to a copy and run with `signoff sim signoff/runeye.toml cal --corner tt --samples 0`, it gave `squelch_breaks = 4` and the row missed. It is not one of the faults that `signoff run` applies, because each of those reruns a whole calibration at five corners.
+
 ## Not run
 
 - Mismatch at corners other than tt.
