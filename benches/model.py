@@ -33,7 +33,7 @@ NOISE_STOP = 250e6
 FIT_SPAN = 1.5   # pole fit up to this multiple of the transistors' bandwidth
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-DYNAMIC_GMIN_FALLBACK = re.compile(r"^Warning: Dynamic gmin stepping failed\n(?=Note: Starting true gmin stepping\n)", re.M)
+GMIN_FALLBACK = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed\n(?=Note: Starting (true gmin|source) stepping\n)", re.M)
 
 # MODEL STIMULUS
 # The photodiode is that of benches/include/frontend.sp, and the load is the receiver's
@@ -152,9 +152,10 @@ def run(directory, name, text):
         raise MeasurementError(f"ngspice timed out on {deck}") from None
     output = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(output)
-    # With the receiver's comparators in the top, some operating points need ngspice's fallback
-    # from dynamic to true gmin stepping. Only the fallback's own failure is an error.
-    checked = DYNAMIC_GMIN_FALLBACK.sub("", output)
+    # With the receiver's comparators in the top, some operating points need ngspice's fallbacks
+    # from dynamic to true gmin stepping and on to source stepping. A gmin method that hands
+    # over to the next is no error; the last one's failure is.
+    checked = GMIN_FALLBACK.sub("", output)
     if result.returncode != 0 or re.search(r"^\s*Error|error:|no such vector|failed", checked, re.M | re.I):
         raise MeasurementError(f"ngspice failed on {deck} (see {name}.log)")
 

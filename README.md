@@ -21,29 +21,56 @@ Behind the front end sits the receiver. Because the dark output is nulled, the m
  ibias 20 uA ──► bias ──► vbn, vbs, vbp
 ```
 
+The receiver's pins that reach the system:
+
+| Pin | Direction | Function |
+|---|---|---|
+| `data` | out, CMOS | Decided data, `decision` and `done` and not `los`, so low from reset until calibration is done and while the light is lost |
+| `los` | out, CMOS | Loss of signal, high from reset until `done`, then high while the mean photocurrent is below the set level (about 1.06 uA at tt) until it rises above the clear level (about 1.53 uA) |
+| `pd_return` | supply | Return of the replica's 0.5 pF dummy, tied to the photodiode's own return (drawn core, below) |
+
 ## Results
 
-Every figure in the first table comes from one run of `signoff run signoff/runeye.toml` with the kit's models at five corners: tt (1.8 V, 27 C), ss at 1.65 V and -40 or 125 C with resistors and capacitors high, ff at 1.95 V and -40 or 125 C with them low. The RGC core is simulated as extracted from its layout (capacitance only), and the gain stage, DAC, comparator and bias block as schematics with estimated wire loads, since they are not drawn. signoff words such a run "met on the schematic" because part of it is schematic. The mismatch rows are 20 fixed-seed samples of the `cal` bench at tt and at ss_cold.
+Every figure in the first table comes from one run of `signoff run signoff/runeye.toml` with the kit's models at five corners: tt (1.8 V, 27 C), ss at 1.65 V and -40 or 125 C with resistors and capacitors high, ff at 1.95 V and -40 or 125 C with them low. The RGC core is simulated as extracted from its layout (capacitance only), and the gain stage, DAC, comparator, bias block and the receiver's blocks as schematics with estimated wire loads, since they are not drawn. signoff words such a run "met on the schematic" because part of it is schematic. The mismatch rows are 20 fixed-seed samples of the `cal` bench at tt and at ss_cold.
 
 | Row | Specification | tt | Worst | Where |
 |---|---|---|---|---|
 | Transimpedance at 1 MHz | at least 66 dBOhm | 71.4 | 68.1 | ff_hot |
-| -3 dB bandwidth | at least 250 MHz (stretch 300) | 522 | 428 | ss_hot |
-| Input noise to 250 MHz, from .noise | at most 200 nA | 122 | 150 | ff_hot |
+| -3 dB bandwidth | at least 250 MHz (stretch 300) | 505 | 414 | ss_hot |
+| Input noise to 250 MHz, from .noise | at most 200 nA | 122 | 151 | ff_hot |
 | RGC loop phase margin | at least 45 deg | 102 | 102 | tt |
-| PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.2 | 99.0 | ss_cold |
-| Calibration cycles | at most 64 | 31 | 31 | every corner |
+| PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.5 | 99.3 | ss_cold |
+| Calibration cycles | at most 64 | 43 | 43 | every corner |
 | Offset after trim, nominal devices | at most 15 mV | 0.03 | 0.03 | ss_cold |
-| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 1.90 | 1.90 | tt |
+| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 1.91 | 1.91 | tt |
 | Offset before trim, 20 mismatch samples | reported | 12.0 | 16.0 | ss_cold |
 | Calibration lands on the nearest code, nominal devices (project row) | 0 fine steps | 0 | 0 | every corner |
-| Supply current after calibration | at most 8 mA at tt | 1.57 | | |
-| Model against transistors, -3 dB bandwidth | at most 10 % | 1.36 | 1.36 | tt |
+| Supply current after calibration, front end and receiver | at most 8 mA at tt | 2.48 | | |
+| Model against transistors, -3 dB bandwidth | at most 10 % | 0.72 | 1.46 | ss_hot |
 | FSM logic bench failures | 0 | 0 | | RTL, Icarus |
 | FSM outputs unknown after reset | 0 | 0 | | RTL, Icarus |
-| FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.18 | | flow |
+| FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.24 | | flow |
 | FSM hold slack, routed, slow and fast corners | at least 0 ns | 0.098 | | flow |
 | FSM detailed-route violations | 0 | 0 | | flow |
+
+The receiver's rows come from the same run. `sens` wakes the receiver, lets the FSM calibrate it and then sends 5 uA pp PRBS7 at 300 Mb/s from `done` (2.34 us) for 470 bits, followed by dark. `los` calibrates and then ramps the mean photocurrent from 0 to 3 uA and back at 1.5 uA/us. Every receiver block is a schematic with estimated wire loads.
+
+| Row | Specification | tt | Worst | Where |
+|---|---|---|---|---|
+| Bit errors at 5 uA pp, bits counted from 3.2 us | 0 | 0 of 212 | 0 | every corner |
+| Bit errors at 100 uA pp, from 100 ns after `los` clears | 0 | 0 of 209 | 0 | every corner |
+| Data edge jitter at 5 uA pp, peak to peak | at most 0.3 UI | 0.042 | 0.064 | ss_cold |
+| Wake to the first of an unbroken run of correct bits | at most 3.2 us | 2.61 | 2.66 | ss_hot |
+| `los` set level, mean photocurrent | at least 0.5 uA | 1.06 | 1.01 | ss_cold |
+| `los` clear level, mean photocurrent | at most 2.0 uA | 1.53 | 1.57 | ss_hot |
+| `los` hysteresis | at least 1 dB | 3.13 | 3.01 | ff_hot |
+| `los` response to 5 uA pp light on and off | at most 0.85 us | 0.27 | 0.32 | ss_hot |
+| `los` high and `data` low in the dark after calibration | set | set | set | every corner and all 40 samples |
+| `la_trim` after calibration, 20 mismatch samples | 1 to 14 | 3 to 15 | 1 to 15 | not met: 15 in 8 of 40 samples |
+| `los_trim` after calibration, 20 mismatch samples | 1 to 14 | 2 to 8 | 3 to 10 | ss_cold |
+| `los` high and `data` low from reset release to `done` (project row) | 0 breaks | 0 | 0 | every corner |
+
+The sensitivity that the transistors show at tt is the `sens` run itself: 5 uA pp, the specification's smallest signal, is decided without error over the 212 counted bits with 0.042 UI of edge jitter. The limiting amplifier's own offset is larger than the plan allowed for, and its 4-bit trim runs out of range in 8 of the 40 mismatch samples, all at the top end. That row is listed in `signoff/pending` with its figure (limiting amplifier note). The receiver's decisions with mismatch are not simulated with light.
 
 The model row compares the Verilog-A model, fitted at each corner from that corner's transistor runs, with the same transistors (model note). The logic and flow rows are run once, since no corner bears on them, and the flow times the FSM at its own slow and fast Liberty corners with a 5 % derate (cal_fsm note). The datasheet (`doc/datasheet.md`) gives every figure at every corner, the sensitivity for a bit-error ratio of 1e-12, the compression point, the area and the main curves.
 
@@ -76,10 +103,14 @@ The layout and its floorplan are described in the rgc_core note. The transistor 
 | `rd_drawn_at_sink_length`: the core's RD segments drawn 5.32 um long, the length of RSS, where 9.16 um was meant | `layout/rgc_core.tcl` | `transimpedance` (runeye) |
 | `fsm_settle_off_by_one`: the FSM's settle counter compared with 12 where 11 was meant | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
 | `fsm_fine_end_on_bit1`: the end of the search tested on fine bit 1 where bit 0 was meant, so the last fine bit is never decided | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
+| `fsm_trim_polarity`: the `la_trim` trial bit kept on a high `decision` and cleared on a low one, the reverse of the search's rule | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
+| `los_hysteresis_on_done`: the hysteresis select's `los_raw` input wired to `done`, so the detector has no hysteresis after calibration | `cells/los_detector.spice` | `los_hysteresis` (runeye, 0.81 dB at tt) |
 
 Each is a patch under `tests/faults/` that signoff's `faults` check applies to a copy of the project. `rd_drawn_at_sink_length` also moves the model's fitted figures: `make fault-model` fits the model on a copy with the fault, and the model note gives the transimpedance falling from 71.4 to 67.5 dBOhm and the pole pair moving from 645 to 753 MHz at tt.
 
-Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints. It holds no row of the front end. It lists the parts of the plan that are not built yet: the receiver behind the front end (limiting amplifier, decision threshold and loss-of-signal detector), whose locked limits are not included until it exists, and the drawing of the gain stage, comparator, DAC and bias block.
+A sixth planted slip, `los_pin_without_done` (the pin `los` following `los_raw` from reset on), is applied by hand and caught by the project's row `squelch_until_done` (4 breaks at tt, los_detector note). It is kept out of `signoff run` because every rerun of it is a whole calibration at five corners.
+
+Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints. It holds no row of the front end. It holds one row of the receiver, `la_trim_range` (above), and the parts of the plan that are not built yet: the drawing of the gain stage, comparator, DAC and bias block, and of the receiver's blocks.
 
 ## Getting started
 
@@ -100,13 +131,13 @@ Sign-off is `signoff`, a tool the project needs and does not contain. Only its l
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block: `rgc_core`, `gain_stage`, `dac`, `comparator`, `bias`, and the analog top `runeye` |
+| `cells/` | One hand-written SPICE subcircuit a block: `rgc_core`, `gain_stage`, `dac`, `comparator`, `bias`, the receiver's `threshold`, `la_input`, `la_stage`, `to_cmos` and `los_detector`, and the analog top `runeye` |
 | `rtl/` | `cal_fsm.sv` and its d_cosim wrapper |
 | `model/` | The Verilog-A model of the signal path |
 | `flow/` | The FSM's OpenROAD-flow-scripts configuration and constraints |
-| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `core`, the command benches `loop`, `model`, `logic` and `flow`, and their post scripts; `logic/` holds the FSM's SystemVerilog testbenches, `blocks/` the comparator and DAC testbenches, `crossings.toml` and `range.toml` the crossing and trim-range runs, and `datasheet.toml` the datasheet's transfer, noise-density and supply-rejection runs |
+| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `sens`, `los`, `core`, the command benches `loop`, `model`, `logic` and `flow`, and their post scripts; `logic/` holds the FSM's SystemVerilog testbenches, `blocks/` the comparator, DAC, limiting amplifier and loss-of-signal testbenches, `crossings.toml` and `range.toml` the crossing and trim-range runs, and `datasheet.toml` the datasheet's transfer, noise-density and supply-rejection runs |
 | `layout/` | The Magic Tcl script that draws `rgc_core`, and scripts for its picture and its net capacitances |
-| `runeye_meas/` | Measurements used by the benches: bandwidth, eye, offset, loop, cycles, the model's fits, compression and sensitivity, the block testbenches' figures, and netlist edits that find the core's devices by their terminals |
+| `runeye_meas/` | Measurements used by the benches: bandwidth, eye, offset, loop, cycles, the model's fits, compression and sensitivity, bit errors against the bits sent with latency, jitter and ready time, loss-of-signal levels from a ramp and its response, the squelch check, the block testbenches' figures, and netlist edits that find the core's devices by their terminals |
 | `signoff/` | The configurations of the front end (`runeye.toml`, kind models) and of the drawn core (`rgc_core.toml`, kind analog), the locked limits and the pending list |
 | `doc/` | The datasheet and its plot and area scripts, block notes, the model note, the design review table and the notes on design failures |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -1,17 +1,22 @@
 # Runeye datasheet
 
-Runeye is the optical receiver front end of a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with source-follower outputs drives the next stage. At every power-up a trim DAC (six coarse bits of 1 uA and three fine bits of 0.25 uA), a StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark. The FSM then holds the codes and powers the comparator down, so the link is ready shortly after reset release and no offset loop runs in operation.
+Runeye is the optical receiver of a 300 Mb/s fibre link, on SKY130's 1.8 V devices. A regulated-cascode (RGC) transimpedance stage takes the photocurrent of a 0.5 pF photodiode, and an identical replica RGC on a 0.5 pF MIM dummy sets the differential reference. A resistively loaded gain stage with source-follower outputs drives the next stage. At every power-up a trim DAC (six coarse bits of 1 uA and three fine bits of 0.25 uA), a StrongARM comparator and a successive-approximation FSM null the output offset once, with the photodiode dark. The FSM then holds the codes and powers the comparator down, so the link is ready shortly after reset release and no offset loop runs in operation. Behind the front end a limiting amplifier decides each bit against the mean of the outputs (an RC low-pass per side), and a loss-of-signal detector compares the same mean against a reference trimmed at power-up against a 1.25 uA test current. The FSM trims both after the front end's offset, 43 cycles in all.
 
 ```
  Ipd ─┬─ 0.5p to pd_return           rgc_core                    gain_stage
       └─ 20 Ω ── in_sig ──► RGC  M1 MB RB RSB RD MS ── out_sig ──┐
-                                                                 ├──► pair, RL, tail ──► followers ──► outp/outn ──► next stage
-  pd_return ─ MIM 0.5p ── in_rep ► replica RGC ─────── out_rep ──┘                                 │
-                  ▲       ▲                                                                        └──► comparator ──► cmp_out
-                  └─ dac ─┘  6 + 3 bits, 1 and 0.25 uA units, rounding while searching                  (preamp, StrongARM, SR latch)
-                      ▲                                                                                     │
-                      d, f, round_coarse, round_fine ◄── cal_fsm (SystemVerilog, d_cosim with Verilator) ◄──┘
- ibias 20 uA ──► bias ──► vbn, vbs, vbp            clk 20 MHz, rst_n ──► cmp_clk, cmp_en, done
+                                                                 ├──► pair, RL, tail ──► followers ──► outp/outn ──┬──► comparator ──► cmp_out
+  pd_return ─ MIM 0.5p ── in_rep ► replica RGC ─────── out_rep ──┘                                                 │    (preamp, StrongARM, SR latch)
+                  ▲       ▲                                                                                        │
+                  └─ dac ─┘  6 + 3 bits, 1 and 0.25 uA units, rounding while searching, 1.25 uA test current       │
+                                                                                                                   │
+   outp/outn ──┬──────────────────────────────► la_input ──► la_stage ──► la_stage ──► to_cmos ──┬──► decision ──► cal_fsm
+               │                                  ▲ thp/thn, la_trim, round                       └──► data (pin, squelched)
+               └──► threshold (R C per side, ──► thp/thn ──► los_detector ──┬──► los_raw ──► cal_fsm
+                    R shorted while cmp_en)                    ▲ los_trim   └──► los (pin, high until done)
+
+ cal_fsm (SystemVerilog, d_cosim with Verilator): clk 20 MHz, rst_n ──► code, fine, la_trim, los_trim, round_coarse, round_fine, test, cmp_clk, cmp_en, done
+ ibias 20 uA ──► bias ──► vbn, vbs, vbp
 ```
 
 ## Where the figures come from
@@ -35,7 +40,7 @@ The source of a figure is one of the following:
 - RTL: the calibration FSM's SystemVerilog in Icarus.
 - flow: the FSM placed and routed by the stock OpenROAD flow on sky130hd and timed by it at its slow and fast Liberty corners.
 
-The benches drive `in_sig` through the photodiode model (current source, 0.5 pF returned to `pd_return`, 20 ohm) and load each output with one more `gain_stage`, which has its own supply so that the supply current counts the front end alone. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low).
+The benches drive `in_sig` through the photodiode model (current source, 0.5 pF returned to `pd_return`, 20 ohm) and load `data` and `los` with 20 fF each. The receiver is the front end's load, so the supply current counts both. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low). The receiver's blocks are schematics with estimated wire loads, like every block but the core.
 
 `make datasheet` runs D and redraws every plot in this note from S and D. It needs the output of `make signoff`.
 
@@ -51,7 +56,14 @@ The analog top `runeye` has these pins.
 | `d0` to `d5` | in | CMOS, 0 or vdd | Coarse trim code from the FSM, `d5` most significant, 32 is zero |
 | `f0` to `f2` | in | CMOS | Fine trim code from the FSM, `f2` most significant, 3 is zero |
 | `round_coarse`, `round_fine` | in | CMOS, high during their search | Rounding units of the coarse (1 uA) and fine (0.25 uA) search, into the replica input |
-| `test` | in | CMOS, low | Five 0.25 uA test units into `in_sig`, for the loss-of-signal trim of the receiver. The FSM holds it low |
+| `test` | in | CMOS, high during the receiver's trims | Five 0.25 uA test units into `in_sig` for the loss-of-signal trim, and the rounding half step of the limiting amplifier's trim |
+| `la_trim0` to `la_trim3` | in | CMOS | Limiting amplifier trim from the FSM, 8 is about zero, higher moves `decision` towards 1 |
+| `los_trim0` to `los_trim3` | in | CMOS | Loss-of-signal reference trim from the FSM, higher raises the reference |
+| `done` | in | CMOS | Calibration done. Low forces `los` high and `data` low, and turns the detector's hysteresis off |
+| `decision` | out | CMOS | The limiting amplifier's full-swing decision, read by the FSM |
+| `los_raw` | out | CMOS | The loss-of-signal comparator, read by the FSM |
+| `data` | out | CMOS, 20 fF | Decided data: `decision` and `done` and not `los` |
+| `los` | out | CMOS, 20 fF | Loss of signal: high until `done`, then set below about 1.06 uA and clear above about 1.53 uA of mean photocurrent at tt (`los.set_ua`, `los.clear_ua`, S) |
 | `cmp_clk` | in | CMOS | Comparator clock, the StrongARM fires on the rising edge |
 | `cmp_en` | in | CMOS, high during calibration | Comparator enable. Low opens the comparator's input switches and cuts its current |
 | `cmp_out` | out | CMOS | Comparator decision, high when `outp` is above `outn` |
@@ -59,7 +71,7 @@ The analog top `runeye` has these pins.
 | `vdd` | supply | 1.65 to 1.95 V | Analog supply |
 | `vss` | ground | 0 V | Ground |
 
-The calibration FSM `cal_fsm` connects to `d0` to `d5`, `f0` to `f2`, `round_coarse`, `round_fine`, `test`, `cmp_clk`, `cmp_en` and `cmp_out`, which are therefore internal to the front end. Its own ports that reach the system are listed below (cal_fsm note, section Ports).
+The calibration FSM `cal_fsm` connects to `d0` to `d5`, `f0` to `f2`, `la_trim0` to `la_trim3`, `los_trim0` to `los_trim3`, `round_coarse`, `round_fine`, `test`, `cmp_clk`, `cmp_en`, `done`, `cmp_out`, `decision` and `los_raw`, which are therefore internal to the receiver. `data`, `los` and `pd_return` reach the system. Its own ports that reach the system are listed below (cal_fsm note, section Ports).
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
@@ -84,28 +96,42 @@ Each row of the specification, with its limit and its value at each corner. The 
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| `transimpedance` | Differential transimpedance at 1 MHz (dBOhm) | at least 66 | 71.40 | 74.23 | 72.67 | 69.65 | 68.14 | extracted | S |
-| `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 522 | 474 | 428 | 597 | 530 | extracted | S |
-| `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 522 | 474 | 428 | 597 | 530 | extracted | S |
+| `transimpedance` | Differential transimpedance at 1 MHz (dBOhm) | at least 66 | 71.37 | 74.21 | 72.65 | 69.64 | 68.11 | extracted | S |
+| `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 505 | 460 | 414 | 579 | 512 | extracted | S |
+| `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 505 | 460 | 414 | 579 | 512 | extracted | S |
 | `noise` | Input noise current from .noise, to 250 MHz (nA rms) | at most 200 | 122.1 | 105.4 | 142.6 | 111.8 | 150.5 | extracted | S |
 | `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 102.1 | 106.3 | 108.6 | 107.9 | 110.7 | extracted | S |
-| `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | n/a | n/a | n/a | n/a | extracted | S |
-| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.18 | 98.95 | 99.14 | 99.23 | 99.39 | extracted | S |
-| `calibration_cycles` | Clock cycles from reset release to `done` | at most 64 | 31 | 31 | 31 | 31 | 31 | extracted | S |
-| `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.033 | 0.031 | 0.026 | 0.021 | extracted | S |
-| `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 1.90 | 1.65 | n/a | n/a | n/a | extracted | S |
-| `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 1.90 | 1.65 | n/a | n/a | n/a | extracted | S |
-| `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 12.02 | 16.02 | n/a | n/a | n/a | extracted | S |
-| `supply_current` | Supply current after calibration (mA) | at most 8 | 1.572 | n/a | n/a | n/a | n/a | extracted | S |
-| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 1.36 | 0.69 | 1.22 | 0.49 | 0.66 | model against extracted | S |
+| `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.55 | n/a | n/a | n/a | n/a | extracted | S |
+| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.55 | 99.29 | 99.51 | 99.62 | 99.75 | extracted | S |
+| `calibration_cycles` | Clock cycles from reset release to `done` | at most 64 | 43 | 43 | 43 | 43 | 43 | extracted | S |
+| `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.033 | 0.030 | 0.026 | 0.021 | extracted | S |
+| `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 1.91 | 1.65 | n/a | n/a | n/a | extracted | S |
+| `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 1.91 | 1.65 | n/a | n/a | n/a | extracted | S |
+| `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 11.99 | 15.98 | n/a | n/a | n/a | extracted | S |
+| `supply_current` | Supply current after calibration (mA) | at most 8 | 2.476 | n/a | n/a | n/a | n/a | extracted | S |
+| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 0.72 | 0.89 | 1.46 | 0.47 | 0.57 | model against extracted | S |
 | `logic_bench` | Self-checking FSM bench failures | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
 | `logic_reset` | Outputs unknown after reset, Icarus | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
-| `flow_setup_slack` | Worst setup slack of the routed FSM, slow and fast (ns) | at least 0 | 32.18 | n/a | n/a | n/a | n/a | flow | S |
+| `flow_setup_slack` | Worst setup slack of the routed FSM, slow and fast (ns) | at least 0 | 32.24 | n/a | n/a | n/a | n/a | flow | S |
 | `flow_hold_slack` | Worst hold slack of the routed FSM, slow and fast (ns) | at least 0 | 0.098 | n/a | n/a | n/a | n/a | flow | S |
 | `flow_route_violations` | Detailed-route DRC violations of the FSM | at most 0 | 0 | n/a | n/a | n/a | n/a | flow | S |
 | `calibration_landing` | Fine steps between the code reached and the one nearest the untrimmed offset, nominal devices (a row of the project's own) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
+| `decision_small_typical` | Bit errors at 5 uA pp PRBS7, counted from 3.2 us (bits) | at most 0 | 0 | n/a | n/a | n/a | n/a | extracted | S |
+| `decision_small` | Bit errors at 5 uA pp PRBS7, counted from 3.2 us (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
+| `decision_overload` | Bit errors at 100 uA pp PRBS7, from 100 ns after `los` clears (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
+| `decision_jitter` | Data edge jitter at 5 uA pp, peak to peak (UI) | at most 0.3 | 0.042 | 0.064 | 0.051 | 0.042 | 0.052 | extracted | S |
+| `receiver_ready` | Wake to the first of an unbroken run of correct bits (us) | at most 3.2 | 2.61 | 2.63 | 2.66 | 2.53 | 2.55 | extracted | S |
+| `los_set_level` | Mean photocurrent at which `los` sets (uA) | at least 0.5 | 1.06 | 1.01 | 1.09 | 1.05 | 1.07 | extracted | S |
+| `los_clear_level` | Mean photocurrent at which `los` clears (uA) | at most 2.0 | 1.53 | 1.45 | 1.57 | 1.50 | 1.52 | extracted | S |
+| `los_hysteresis` | Clear over set level (dB) | at least 1 | 3.13 | 3.19 | 3.20 | 3.06 | 3.01 | extracted | S |
+| `los_response` | Slower of `los` clearing and setting at 5 uA pp (us) | at most 0.85 | 0.27 | 0.29 | 0.32 | 0.19 | 0.22 | extracted | S |
+| `los_dark` | `los` high and `data` low in the dark after calibration | set | set | set | set | set | set | extracted | S |
+| `los_dark_mismatch` | The same, worst of 20 samples | set | set | set | n/a | n/a | n/a | extracted | S |
+| `la_trim_range` | Limiting amplifier trim code, 20 samples | 1 to 14 | 3 to 15 | 1 to 15 | n/a | n/a | n/a | extracted | S |
+| `los_trim_range` | Loss-of-signal trim code, 20 samples | 1 to 14 | 2 to 8 | 3 to 10 | n/a | n/a | n/a | extracted | S |
+| `squelch_until_done` | Stretches from reset release to `done` with `los` not high or `data` not low (a row of the project's own) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
 
-Every row with a value is met, the stretch rows too. The DAC note sets out what the trimmed residual is made of: the fine search's rounding and the comparator's offset. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
+Every row with a value is met, the stretch rows too, except `la_trim_range`: the limiting amplifier's trim ends at 15, the top of its range, in 8 of the 40 samples, which `signoff/pending` lists (limiting amplifier note). The DAC note sets out what the trimmed residual is made of: the fine search's rounding and the comparator's offset. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
 
 The model's fitted figures at each corner (transimpedance, pole pair, noise terms, coarse and fine steps and both rounding units) are in the model note, from the same `model` bench.
 
@@ -122,11 +148,11 @@ At 100 uA pp the signal is far above the noise, so no error can be counted or ex
 
 ## Supply current
 
-The `cal` bench measures the current from `vdd` in a 300 ns window after `done`, with the comparator powered down. The specification limits it at tt, and the other corners are reported from the same run (`idd_ma`, S, extracted).
+The `cal` bench measures the current from `vdd` in a 300 ns window after `done`, with the comparator powered down and the receiver running. The specification limits it at tt, and the other corners are reported from the same run (`idd_ma`, S, extracted).
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Supply current (mA) | 1.572 | 1.388 | 1.454 | 1.786 | 1.829 |
+| Supply current (mA) | 2.476 | 2.258 | 2.344 | 2.716 | 2.775 |
 
 ## Sensitivity
 
@@ -178,11 +204,13 @@ The calibration FSM is standard cells. The flow places it with 203 instances (32
 
 ## Plots
 
+The plots below were drawn by `make datasheet` from the sign-off run of the front end before the receiver was added (31 calibration cycles, a `gain_stage` as the load). They have not been redrawn with the receiver in the top, and their figures differ from the tables above by the receiver's load (for example 522 in place of 505 MHz of bandwidth at tt).
+
 The transimpedance over the five corners (S, extracted). The dotted lines mark the 66 dBOhm and 250 MHz limits.
 
 ![Transimpedance over the five corners](img/datasheet_transimpedance.png)
 
-The eye at tt and at ss_cold, the corner with the lowest eye opening (S, extracted). The PRBS7 pattern starts at 1.8 us, after `done` (1.725 us), and each trace spans one unit interval (3.33 ns) either side of the sampling instant. The dashed line is the eye's mid level.
+The eye at tt and at ss_cold, the corner with the lowest eye opening (S, extracted). The PRBS7 pattern started at 1.8 us, after `done` (1.725 us), in the run that drew these plots, and each trace spans one unit interval (3.33 ns) either side of the sampling instant. The dashed line is the eye's mid level.
 
 ![Eye at tt](img/datasheet_eye_tt.png) ![Eye at the worst corner](img/datasheet_eye_worst.png)
 

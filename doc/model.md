@@ -1,6 +1,6 @@
 # Verilog-A model of the signal path
 
-The model (`model/runeye_fe.va`) takes the photocurrent at `in_sig` to the differential output `outp`/`outn`. It is continuous-time, so OpenVAF compiles it (`make model` writes `build/model/runeye_fe.osdi`) and ngspice loads it with `pre_osdi`. It has no comparator and no FSM. The coarse code, the fine code and the two rounding units are read as DC levels on the DAC's pins `d0` to `d5`, `f0` to `f2`, `round_coarse` and `round_fine`. The DAC's `test` pin is left out, because the FSM holds it low and the model is not used for the loss-of-signal trim. With `test` high the front end's output moves by the transimpedance times 1.25 uA, which the model does not show.
+The model (`model/runeye_fe.va`) takes the photocurrent at `in_sig` to the differential output `outp`/`outn`. It is continuous-time, so OpenVAF compiles it (`make model` writes `build/model/runeye_fe.osdi`) and ngspice loads it with `pre_osdi`. It has no comparator and no FSM. The coarse code, the fine code and the two rounding units are read as DC levels on the DAC's pins `d0` to `d5`, `f0` to `f2`, `round_coarse` and `round_fine`. The DAC's `test` pin is left out, because the model is not used for the receiver's trims. With `test` high, as it is during those trims, the front end's output moves by the transimpedance times 1.25 uA, which the model does not show.
 
 ## Equations
 
@@ -46,7 +46,7 @@ The last term is what the series voltage gives at the photodiode's current sourc
 
 ## Fitting bench
 
-The `model` bench (`benches/model.py`) runs at each corner on the cells that signoff supplies for that corner (the extracted `rgc_core` and the other blocks as schematic, or every block as schematic with `--schematic`). It uses the stimulus of the `ac` and `noise` benches: the photodiode model (0.5 pF and 20 ohm) into `in_sig` and the next gain stage on its own supply as the load. It then works in three steps.
+The `model` bench (`benches/model.py`) runs at each corner on the cells that signoff supplies for that corner (the extracted `rgc_core` and the other blocks as schematic, or every block as schematic with `--schematic`). It uses the stimulus of the `ac` and `noise` benches: the photodiode model (0.5 pF and 20 ohm) into `in_sig`. The transistors carry the receiver as their load inside the top. The model is loaded with copies of the receiver's `threshold` and `la_input` at mid trim, on their own supply, since the rest of the receiver does not load the outputs. It then works in three steps.
 
 - One ngspice run on the transistors gives the operating point, `.ac` from 100 kHz to 10 GHz, `.noise` from 10 kHz to 1 GHz, and a DC code sweep of 21 points with `cmp_en` and `test` low: coarse codes 0, 8, 16, 24, 31, 32, 33, 40, 48, 56 and 63 at fine 3 with both rounding units off, fine codes 0 to 7 at coarse 32, and each rounding unit alone at the zero trim.
 - The fit divides the photodiode's own divider (with the fitted `rin`) out of the transimpedance, then fits gain, `pole_freq` and `pole_q` to magnitude and phase from 1 MHz to 1.5 times the transistors' bandwidth. The noise terms come from a non-negative least-squares fit to the input-referred power, weighted by the power itself. The code sweep is fitted with the tanh above, all five trim terms and `swing_limit` at once, because the gain stage compresses by about 25 % at the ends of the code range. The parameters go to `model_parameters.txt` in the run's own folder, and every run fits afresh.
@@ -57,6 +57,8 @@ The bench prints `bw_error_pct`, the difference of the two -3 dB bandwidths (ref
 The pair must be allowed to be complex. The fitted Q is between 0.57 and 0.64 at every corner (table below), above the 0.5 that two real poles can reach.
 
 ## Results
+
+The tables in this section come from the sign-off run of the front end before the receiver was added, with a `gain_stage` as the load. With the receiver as the load the same bench gives a bandwidth agreement of 0.47 to 1.46 % over the five corners (`signoff sim signoff/runeye.toml model`, extracted core), and the fitted figures in the tables have not been refreshed.
 
 The figures below come from `signoff run signoff/runeye.toml`, whose `model` bench runs at each corner on the extracted core with the other blocks as schematic. Columns marked transistors are from those netlists, and columns marked model are from the compiled model fitted to them.
 
