@@ -98,6 +98,8 @@ Ten fixed-seed samples at tt (`signoff sim benches/blocks/blocks.toml limiting -
 
 The trim range of about +/-7 mV at tt covers only 2 sigma, so the row that keeps `la_trim` within codes 1 to 14 over the mismatch samples will fail. Most of the sigma comes from the two pairs of `la_input`, whose device is fixed by the front end (design failure note "Limiting amplifier offset exceeds the trim range").
 
+The sign-off run bears this out in the whole receiver. Over the 20 samples of the `cal` bench at tt `la_trim` ends between 3 and 15, and at ss_cold between 1 and 15, with 15 in 4 samples at each corner (`signoff run signoff/runeye.toml`, row `la_trim_range`, extracted core and schematic receiver). Every sample at the end of the range is at the top, so the offset distribution in the top is skewed towards a positive switching point as well as wide. The row is listed in `signoff/pending`. A fifth trim bit or larger `la_input` pairs has not been tried.
+
 ### Operating point at tt
 
 From the same run at tt, code 8, inputs balanced:
