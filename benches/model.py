@@ -141,6 +141,17 @@ wrdata noise_model.dat inoise_spectrum
 """
 
 
+def ngspice_failed(output):
+    """True when an ngspice log reports an error or a failed analysis.
+
+    With the receiver's comparators in the top, some operating points need ngspice's fallbacks
+    from dynamic to true gmin stepping and on to source stepping. A gmin method that hands over
+    to the next is no error; the last one's failure is.
+    """
+    checked = GMIN_FALLBACK.sub("", output)
+    return bool(re.search(r"^\s*Error|error:|no such vector|failed", checked, re.M | re.I))
+
+
 def run(directory, name, text):
     deck = directory / f"{name}.sp"
     deck.write_text(text)
@@ -152,11 +163,7 @@ def run(directory, name, text):
         raise MeasurementError(f"ngspice timed out on {deck}") from None
     output = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(output)
-    # With the receiver's comparators in the top, some operating points need ngspice's fallbacks
-    # from dynamic to true gmin stepping and on to source stepping. A gmin method that hands
-    # over to the next is no error; the last one's failure is.
-    checked = GMIN_FALLBACK.sub("", output)
-    if result.returncode != 0 or re.search(r"^\s*Error|error:|no such vector|failed", checked, re.M | re.I):
+    if result.returncode != 0 or ngspice_failed(output):
         raise MeasurementError(f"ngspice failed on {deck} (see {name}.log)")
 
     figures = {}

@@ -3,8 +3,8 @@
 * RC SECTIONS
 XRP inp thp vss sky130_fd_pr__res_high_po w=0.69 l=192          ; 91 k, no DC current so its mismatch adds no offset
 XRN inn thn vss sky130_fd_pr__res_high_po w=0.69 l=192
-XCP thp vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4             ; 2 pF, 190 ns with 91 k and the la_input gates at tt
-XCN thn vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+XCP thp vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2             ; 1.6 pF, with the gates of la_input and los_detector about 200 ns in the top at tt
+XCN thn vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
 
 * FAST CONTROL
 XFINVP fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94    ; drives 11 um2 of switch gate

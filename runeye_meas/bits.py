@@ -2,6 +2,7 @@ import numpy as np
 
 from .cycles import rising_edges
 from .errors import MeasurementError
+from .eye import check_pattern
 from .waveform import check_trace
 
 
@@ -49,16 +50,8 @@ def check_bits(t, data, threshold, bits, bit_period, t_first, count_from,
     """
     t, data = check_trace(t, data, "data waveform")
     data = np.asarray(data, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if bit_period <= 0:
-        raise MeasurementError("bit period must be positive")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise MeasurementError("bits must be 0 or 1")
+    bits = check_pattern(t, bits, bit_period, t_first, max_delay)
     last_sample = t_first + (len(bits) + max_delay) * bit_period
-    if t_first < t[0] or last_sample > t[-1]:
-        raise MeasurementError(
-            f"record {t[0]:.4g} to {t[-1]:.4g} s does not cover the bits and a delay up to {last_sample:.4g} s (truncated)"
-        )
     inside = np.count_nonzero((t >= t_first) & (t <= last_sample))
     if inside < 2 * len(bits):
         raise MeasurementError("record has fewer than two points a bit")

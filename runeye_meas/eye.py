@@ -16,6 +16,21 @@ def prbs7(count, state=0x7F):
     return bits
 
 
+def check_pattern(t, bits, bit_period, t_first, max_delay):
+    """The bits as an integer array, once the record is known to cover them and a delay of max_delay bits."""
+    bits = np.asarray(bits, dtype=int)
+    if bit_period <= 0:
+        raise MeasurementError("bit period must be positive")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("bits must be 0 or 1")
+    last_needed = t_first + (len(bits) + max_delay) * bit_period
+    if t_first < t[0] or last_needed > t[-1]:
+        raise MeasurementError(
+            f"record {t[0]:.4g} to {t[-1]:.4g} s does not cover the bits and a delay up to {last_needed:.4g} s (truncated)"
+        )
+    return bits
+
+
 def nrz_points(bits, start, bit_period, edge, low, high):
     """PWL corners of an NRZ current from `start`, each change ramped over `edge` from its bit boundary."""
     if edge <= 0 or edge >= bit_period:
@@ -55,19 +70,10 @@ def eye_opening(t, v, bits, bit_period, t_first, skip=8, settle_run=4, steps=64,
     """
     t, v = check_trace(t, v, "eye waveform")
     v = np.asarray(v, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if bit_period <= 0:
-        raise MeasurementError("bit period must be positive")
+    bits = check_pattern(t, bits, bit_period, t_first, max_delay)
     if len(bits) <= skip + 2 * settle_run:
         raise MeasurementError("too few bits for an eye")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise MeasurementError("bits must be 0 or 1")
-
     last_needed = t_first + (len(bits) + max_delay) * bit_period
-    if t_first < t[0] or last_needed > t[-1]:
-        raise MeasurementError(
-            f"waveform {t[0]:.4g} to {t[-1]:.4g} s does not cover the bits and delay up to {last_needed:.4g} s (truncated)"
-        )
     step = bit_period / steps
     inside = np.count_nonzero((t >= t_first) & (t <= last_needed))
     if inside < 4 * (len(bits) + max_delay):

@@ -62,3 +62,32 @@ def ramp_levels(t, photocurrent, vdiff, thdiff, los, threshold, ramp_start, ramp
     if not (set_level > 0 and clear > 0):
         raise MeasurementError(f"levels {set_level:.3g} and {clear:.3g} A must both be above the dark level")
     return {"set": set_level, "clear": clear, "hysteresis_db": 20 * math.log10(clear / set_level)}
+
+
+def ramp_lag(t, vdiff, thdiff, start, stop, ramp_start):
+    """Delay of the low-pass threshold behind the output on a linear ramp, the threshold's time constant.
+
+    For a first-order low-pass on a ramp the output trails the input by its time constant once
+    the start has died away. Each threshold value between start and stop is found on the output
+    after ramp_start, and the median of the time differences is returned.
+    """
+    t, vdiff = check_trace(t, vdiff, "output difference")
+    check_trace(t, thdiff, "threshold difference")
+    vdiff, thdiff = np.asarray(vdiff, dtype=float), np.asarray(thdiff, dtype=float)
+    if not (t[0] <= ramp_start < start < stop <= t[-1]):
+        raise MeasurementError(f"record {t[0]:.4g} to {t[-1]:.4g} s does not cover {start:.4g} to {stop:.4g} s (truncated)")
+    # The output's first arrival at each level, read from its running maximum, so that
+    # clock feedthrough of a few microvolts does not fold the ramp back on itself.
+    ramp = (t >= ramp_start) & (t <= stop)
+    reached = np.maximum.accumulate(vdiff[ramp])
+    rising = np.concatenate(([True], np.diff(reached) > 0))
+    if np.count_nonzero(rising) < 10 or reached[-1] <= reached[0]:
+        raise MeasurementError("the output does not rise steadily over the ramp")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("fewer than ten points in the window")
+    levels = thdiff[inside]
+    if levels.min() < reached[0] or levels.max() > reached[-1]:
+        raise MeasurementError("the threshold leaves the range of the ramp's output")
+    lags = t[inside] - np.interp(levels, reached[rising], t[ramp][rising])
+    return float(np.median(lags))

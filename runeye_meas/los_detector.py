@@ -110,7 +110,7 @@ def gating(t, los, raw, done, supply, margin=0.1, settle=5e-9):
 
     Returns the lowest los while done is low (it must stay high; None if done is never low) and
     the largest distance of los from its expected level after done has been high for `settle`,
-    in volts. Points within `settle` of an edge of raw are left out, where the gates are still
+    in volts. A record with no steady point after done is an error. Points within `settle` of an edge of raw are left out, where the gates are still
     switching, and so are the samples on either side of each edge.
     """
     t, los = check_trace(t, los, "los")
@@ -138,7 +138,7 @@ def gating(t, los, raw, done, supply, margin=0.1, settle=5e-9):
     steady[np.clip(around - 1, 0, len(t) - 1)] = False
     steady[np.clip(around, 0, len(t) - 1)] = False
     if not np.any(steady):
-        return lowest, 0.0
+        raise MeasurementError("no point with done high and los_raw steady, so the gating after done was not judged")
     expected = np.where(raw[steady] > half, supply, 0.0)
     worst = float(np.abs(los[steady] - expected).max())
     if worst > margin * supply:

@@ -7,7 +7,7 @@ import pytest
 from runeye_meas.bits import check_bits, crossings, edge_jitter, ready_time, response_times
 from runeye_meas.errors import MeasurementError
 from runeye_meas.eye import prbs7
-from runeye_meas.los import ramp_levels
+from runeye_meas.los import ramp_lag, ramp_levels
 from runeye_meas.squelch import squelch_breaks, squelched
 from runeye_meas.waveform import read_wrdata
 
@@ -262,3 +262,31 @@ def test_squelch_outside_record_fails():
     t, los, data = squelch_record()
     with pytest.raises(MeasurementError, match="does not cover"):
         squelch_breaks(t, los, data, VDD, 0.2e-6, 3.5e-6)
+
+
+def test_ramp_lag_is_the_time_constant():
+    t, current, vdiff, threshold, los, ramp = ramp_record()
+    # 1.2 us of rise leaves 5 time constants for the start to die away
+    assert ramp_lag(t, vdiff, threshold, ramp[0] + 0.8e-6, ramp[1], ramp[0]) == pytest.approx(TAU, rel=0.02)
+
+
+def test_ramp_lag_twice_the_time_constant():
+    t, current, vdiff, threshold, los, ramp = ramp_record(rise=2.4e-6)
+    slow = np.empty_like(vdiff)
+    slow[0] = vdiff[0]
+    for index in range(1, len(t)):
+        slow[index] = slow[index - 1] + (vdiff[index] - slow[index - 1]) * (t[index] - t[index - 1]) / (2 * TAU)
+    assert ramp_lag(t, vdiff, slow, ramp[0] + 1.6e-6, ramp[1], ramp[0]) == pytest.approx(2 * TAU, rel=0.03)
+
+
+def test_ramp_lag_truncated_fails():
+    t, current, vdiff, threshold, los, ramp = ramp_record()
+    keep = t < ramp[0] + 0.5e-6
+    with pytest.raises(MeasurementError, match="truncated"):
+        ramp_lag(t[keep], vdiff[keep], threshold[keep], ramp[0] + 0.8e-6, ramp[1], ramp[0])
+
+
+def test_ramp_lag_needs_a_rising_output():
+    t, current, vdiff, threshold, los, ramp = ramp_record()
+    with pytest.raises(MeasurementError, match="rise steadily"):
+        ramp_lag(t, -vdiff, threshold, ramp[0] + 0.8e-6, ramp[1], ramp[0])

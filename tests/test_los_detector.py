@@ -155,6 +155,15 @@ def test_gating_fails_when_los_ignores_los_raw_after_done():
         gating(t, np.full_like(t, SUPPLY), raw, done, SUPPLY)
 
 
+def test_gating_without_a_steady_point_after_done_fails():
+    # done rises at the very end of the record, so nothing after it can be judged
+    t = np.arange(0, 1.3e-6, 0.5e-9)
+    raw = np.full_like(t, SUPPLY)
+    done = np.where(t > 1.299e-6, SUPPLY, 0.0)
+    with pytest.raises(MeasurementError, match="not judged"):
+        gating(t, gated(t, raw, done), raw, done, SUPPLY)
+
+
 # TRIM STEPS
 def test_trim_responses():
     t = np.arange(0, 600e-9, 0.2e-9)

@@ -137,7 +137,7 @@ Design failure notes: "LOS comparator mirror load with a standard PMOS", "LOS re
 
 ## Connecting the block
 
-- The signal pair loads each side of the threshold with about 420 fF at tt (390 to 450 fF), most of it gate. This adds to the threshold's own capacitor and lengthens its time constant by the same fraction, about 21 % with 2 pF.
+- The signal pair loads each side of the threshold with about 420 fF at tt (390 to 450 fF), most of it gate. The threshold's capacitor was cut to 1.6 pF to make room for it (threshold note).
 - If the trimmed reference (`refp - refn`) comes out negative, that is if the LOS comparator's offset exceeds the test level plus the dark residual, the `hi` taps move the reference further down. The hysteresis then has the wrong sign and `los_raw` can oscillate when `thp - thn` lies between the two levels. With the offset sigma of 1 mV and a test level of at least 3.2 mV this takes more than 3 sigma together with a negative residual.
 - `los_raw` follows the input with no hysteresis until `done`, so it can toggle on noise near the reference during the search. The FSM's synchronizer takes care of the timing, and a wrong decision there costs at most one trim step.
 - After a code change with 1 mV or more of overdrive, `los_raw` settles within 16 ns at every corner, well inside the 50 ns after which the FSM samples it. A smaller overdrive can be resolved late, which costs at most one step.

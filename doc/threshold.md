@@ -18,12 +18,12 @@ No DC current flows in the resistors, so `thp`/`thn` sit at the front end's comm
 | Devices | Size | Reason |
 |---------|------|--------|
 | R | `res_high_po` w=0.69 l=192, one a side | About 91 kohm. w=0.69 is one of the kit's generator widths |
-| C | `cap_mim_m3_1` 31.4 x 31.4 um, one a side | About 2 pF, which with R and the gates of `la_input` gives about 190 ns at tt |
+| C | `cap_mim_m3_1` 28.2 x 28.2 um, one a side | About 1.6 pF, which with R and the gates of `la_input` and `los_detector` gives about 200 ns at tt in the top |
 | Bypass nfet | `nfet_01v8_lvt` w=16 l=0.15, 2 fingers | At ss_cold the gate has 0.77 V above a 0.88 V common mode |
 | Bypass pfet | `pfet_01v8_lvt` w=16 l=0.35, 2 fingers | Carries most of the current at the high common modes of the ff corners |
 | `fast` inverter | pfet w=1.68, nfet w=0.84 | Drives the pfet gates |
 
-The time constant moves with the resistor's corner and temperature and with the MIM capacitance. The nominal value is set a little under 200 ns, so that both ends stay inside 140 to 260 ns. With 95 kohm (l=200) the ss_hot corner reached 266 ns.
+The time constant moves with the resistor's corner and temperature and with the MIM capacitance. The nominal value is set a little under 200 ns in the top, so that both ends stay inside 140 to 260 ns. The loss-of-signal detector's input pair adds about 0.42 pF a side, so the capacitor was cut from 2 pF to 1.6 pF once the detector was in place (design failure note "Threshold time constant too long with the detector's load").
 
 With a 20 mV differential input the gates release about 0.3 mV of differential charge when `fast` falls, because the two sides then sit 20 mV apart. During calibration the input is near zero and the release is common to both sides.
 
@@ -35,13 +35,16 @@ The threshold is exercised in the limiting amplifier's bench (`benches/blocks/li
 
 ## Results
 
-From `signoff sim benches/blocks/blocks.toml limiting --corner C`, schematic, nominal devices:
+The time constant that matters is the one in the top, with both loads. The `los` bench reads it as the lag of `thp - thn` behind `outp - outn` over the last 0.8 us of its rising ramp (`threshold_tau_ns`, `signoff sim signoff/runeye.toml los`, extracted core and schematic receiver). The limiting amplifier's bench has no detector on `thp`/`thn`, so its `tau_ns` is shorter. Both with nominal devices:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Needed |
 |--------|----|---------|--------|---------|--------|--------|
-| `tau_ns` | 193 | 235 | 256 | 145 | 158 | 140 to 260 |
-| `tau_fast_ns` | 1.75 | 3.31 | 2.42 | 1.26 | 1.37 | at most 10 |
-| `fast_release_mv`, 20 mV input | 0.29 | 0.10 | 0.25 | 0.35 | 0.35 | |
-| `thp` operating point (V) | 1.108 | 0.880 | 0.962 | 1.260 | 1.344 | equal to `inp` |
+| `los.threshold_tau_ns`, in the top | 196 | 236 | 254 | 152 | 162 | 140 to 260 |
+| `tau_ns`, limiting bench (no detector) | 158 | 193 | 209 | 119 | 129 | |
+| `tau_fast_ns`, limiting bench | 1.43 | 2.71 | 1.98 | 1.01 | 1.11 | at most 10 |
+| `fast_release_mv`, 20 mV input, limiting bench | 0.33 | 0.12 | 0.30 | 0.40 | 0.40 | |
+| `thp` operating point (V), limiting bench | 1.108 | 0.880 | 0.962 | 1.260 | 1.344 | equal to `inp` |
 
-Note that the 2 pF hangs on the front end's outputs through the closed gates during calibration, alongside the comparator's input. The front end's own settling with this load is a matter for the `cal` bench.
+The limiting bench's figures are from `signoff sim benches/blocks/blocks.toml limiting --corner C`, schematic.
+
+Note that the 1.6 pF hangs on the front end's outputs through the closed gates during calibration, alongside the comparator's input. The front end's own settling with this load is a matter for the `cal` bench.
