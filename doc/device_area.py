@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["rgc_core", "gain_stage", "dac", "comparator", "bias"]
+CELLS = ["rgc_core", "gain_stage", "dac", "comparator", "bias", "threshold", "la_input", "la_stage", "to_cmos", "los_detector"]
 KINDS = {"fet": "transistors", "res": "resistors", "cap": "capacitors"}
 MODEL = re.compile(r"^sky130_fd_pr__(?P<kind>nfet|pfet|res|cap)_\w+$")
 SIZE = re.compile(r"^(?P<name>w|l)=(?P<value>[0-9.eE+-]+)$")

@@ -39,14 +39,14 @@ Every figure in the first table comes from one run of `signoff run signoff/runey
 | -3 dB bandwidth | at least 250 MHz (stretch 300) | 505 | 414 | ss_hot |
 | Input noise to 250 MHz, from .noise | at most 200 nA | 122 | 151 | ff_hot |
 | RGC loop phase margin | at least 45 deg | 102 | 102 | tt |
-| PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.5 | 99.3 | ss_cold |
+| PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.6 | 99.3 | ss_cold |
 | Calibration cycles | at most 64 | 43 | 43 | every corner |
 | Offset after trim, nominal devices | at most 15 mV | 0.03 | 0.03 | ss_cold |
 | Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 1.91 | 1.91 | tt |
 | Offset before trim, 20 mismatch samples | reported | 12.0 | 16.0 | ss_cold |
 | Calibration lands on the nearest code, nominal devices (project row) | 0 fine steps | 0 | 0 | every corner |
 | Supply current after calibration, front end and receiver | at most 8 mA at tt | 2.48 | | |
-| Model against transistors, -3 dB bandwidth | at most 10 % | 0.72 | 1.46 | ss_hot |
+| Model against transistors, -3 dB bandwidth | at most 10 % | 0.68 | 1.43 | ss_hot |
 | FSM logic bench failures | 0 | 0 | | RTL, Icarus |
 | FSM outputs unknown after reset | 0 | 0 | | RTL, Icarus |
 | FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.24 | | flow |
@@ -59,18 +59,18 @@ The receiver's rows come from the same run. `sens` wakes the receiver, lets the 
 |---|---|---|---|---|
 | Bit errors at 5 uA pp, bits counted from 3.2 us | 0 | 0 of 212 | 0 | every corner |
 | Bit errors at 100 uA pp, from 100 ns after `los` clears | 0 | 0 of 209 | 0 | every corner |
-| Data edge jitter at 5 uA pp, peak to peak | at most 0.3 UI | 0.042 | 0.064 | ss_cold |
-| Wake to the first of an unbroken run of correct bits | at most 3.2 us | 2.61 | 2.66 | ss_hot |
+| Data edge jitter at 5 uA pp, peak to peak | at most 0.3 UI | 0.045 | 0.060 | ss_cold |
+| Wake to the first of an unbroken run of correct bits | at most 3.2 us | 2.58 | 2.63 | ss_hot |
 | `los` set level, mean photocurrent | at least 0.5 uA | 1.06 | 1.01 | ss_cold |
 | `los` clear level, mean photocurrent | at most 2.0 uA | 1.53 | 1.57 | ss_hot |
 | `los` hysteresis | at least 1 dB | 3.13 | 3.01 | ff_hot |
-| `los` response to 5 uA pp light on and off | at most 0.85 us | 0.27 | 0.32 | ss_hot |
+| `los` response to 5 uA pp light on and off | at most 0.85 us | 0.24 | 0.29 | ss_hot |
 | `los` high and `data` low in the dark after calibration | set | set | set | every corner and all 40 samples |
 | `la_trim` after calibration, 20 mismatch samples | 1 to 14 | 3 to 15 | 1 to 15 | not met: 15 in 8 of 40 samples |
 | `los_trim` after calibration, 20 mismatch samples | 1 to 14 | 2 to 8 | 3 to 10 | ss_cold |
 | `los` high and `data` low from reset release to `done` (project row) | 0 breaks | 0 | 0 | every corner |
 
-The sensitivity that the transistors show at tt is the `sens` run itself: 5 uA pp, the specification's smallest signal, is decided without error over the 212 counted bits with 0.042 UI of edge jitter. The limiting amplifier's own offset is larger than the plan allowed for, and its 4-bit trim runs out of range in 8 of the 40 mismatch samples, all at the top end. That row is listed in `signoff/pending` with its figure (limiting amplifier note). The receiver's decisions with mismatch are not simulated with light.
+The sensitivity that the transistors show at tt is the `sens` run itself: 5 uA pp, the specification's smallest signal, is decided without error over the 212 counted bits with 0.045 UI of edge jitter. The limiting amplifier's own offset is larger than the plan allowed for, and its 4-bit trim runs out of range in 8 of the 40 mismatch samples, all at the top end. That row is listed in `signoff/pending` with its figure (limiting amplifier note). The receiver's decisions with mismatch are not simulated with light.
 
 The model row compares the Verilog-A model, fitted at each corner from that corner's transistor runs, with the same transistors (model note). The logic and flow rows are run once, since no corner bears on them, and the flow times the FSM at its own slow and fast Liberty corners with a 5 % derate (cal_fsm note). The datasheet (`doc/datasheet.md`) gives every figure at every corner, the sensitivity for a bit-error ratio of 1e-12, the compression point, the area and the main curves.
 
@@ -121,7 +121,7 @@ make eye     # the whole front end calibrating and taking PRBS7 at tt, with buil
 make test    # the pytest suite: measurements with known answers and the FSM in d_cosim
 ```
 
-Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at a4a422b on 8 cores it took 1178 s (20 minutes) and 100.2 CPU minutes, above the aim of 60 and within the limit of 180. The receiver added about 15 of them: each `cal` run is a third longer (3.05 us in place of 2.45 us, with the receiver's devices), and the new benches take about 3 minutes a corner for `sens` (4.8 us, 470 bits at 300 Mb/s) and about 1.2 minutes a corner for `los` (6.5 us, which its planted fault runs again at every corner). Their transients are already short: `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
+Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at 18e20a0 on 8 cores it took 1101 s (18 minutes) and 88.4 CPU minutes, above the aim of 60 and within the limit of 180. Before the receiver the same CI had taken 904 s and 85.6 CPU minutes. With the receiver each `cal` run is a third longer (3.05 us in place of 2.45 us, with the receiver's devices), and the new benches take about 3 minutes a corner for `sens` (4.8 us, 470 bits at 300 Mb/s) and about 1.2 minutes a corner for `los` (6.5 us, which its planted fault runs again at every corner). Their transients are already short: `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
 
 Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples and the limiting amplifier and loss-of-signal testbenches with nominal devices, `make crossings` and `make range` the crossing and trim-range runs, `make psrr` the supply rejection from `vdd` and `pd_return`, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
 

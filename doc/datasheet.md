@@ -101,15 +101,15 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 505 | 460 | 414 | 579 | 512 | extracted | S |
 | `noise` | Input noise current from .noise, to 250 MHz (nA rms) | at most 200 | 122.1 | 105.4 | 142.6 | 111.8 | 150.5 | extracted | S |
 | `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 102.1 | 106.3 | 108.6 | 107.9 | 110.7 | extracted | S |
-| `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.55 | n/a | n/a | n/a | n/a | extracted | S |
-| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.55 | 99.29 | 99.51 | 99.62 | 99.75 | extracted | S |
+| `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.57 | n/a | n/a | n/a | n/a | extracted | S |
+| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.57 | 99.31 | 99.51 | 99.63 | 99.76 | extracted | S |
 | `calibration_cycles` | Clock cycles from reset release to `done` | at most 64 | 43 | 43 | 43 | 43 | 43 | extracted | S |
 | `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.033 | 0.030 | 0.026 | 0.021 | extracted | S |
 | `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 1.91 | 1.65 | n/a | n/a | n/a | extracted | S |
 | `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 1.91 | 1.65 | n/a | n/a | n/a | extracted | S |
 | `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 11.99 | 15.98 | n/a | n/a | n/a | extracted | S |
 | `supply_current` | Supply current after calibration (mA) | at most 8 | 2.476 | n/a | n/a | n/a | n/a | extracted | S |
-| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 0.72 | 0.89 | 1.46 | 0.47 | 0.57 | model against extracted | S |
+| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 0.68 | 0.87 | 1.43 | 0.43 | 0.52 | model against extracted | S |
 | `logic_bench` | Self-checking FSM bench failures | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
 | `logic_reset` | Outputs unknown after reset, Icarus | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
 | `flow_setup_slack` | Worst setup slack of the routed FSM, slow and fast (ns) | at least 0 | 32.24 | n/a | n/a | n/a | n/a | flow | S |
@@ -119,12 +119,12 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `decision_small_typical` | Bit errors at 5 uA pp PRBS7, counted from 3.2 us (bits) | at most 0 | 0 | n/a | n/a | n/a | n/a | extracted | S |
 | `decision_small` | Bit errors at 5 uA pp PRBS7, counted from 3.2 us (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
 | `decision_overload` | Bit errors at 100 uA pp PRBS7, from 100 ns after `los` clears (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
-| `decision_jitter` | Data edge jitter at 5 uA pp, peak to peak (UI) | at most 0.3 | 0.042 | 0.064 | 0.051 | 0.042 | 0.052 | extracted | S |
-| `receiver_ready` | Wake to the first of an unbroken run of correct bits (us) | at most 3.2 | 2.61 | 2.63 | 2.66 | 2.53 | 2.55 | extracted | S |
+| `decision_jitter` | Data edge jitter at 5 uA pp, peak to peak (UI) | at most 0.3 | 0.045 | 0.060 | 0.046 | 0.044 | 0.057 | extracted | S |
+| `receiver_ready` | Wake to the first of an unbroken run of correct bits (us) | at most 3.2 | 2.58 | 2.60 | 2.63 | 2.52 | 2.53 | extracted | S |
 | `los_set_level` | Mean photocurrent at which `los` sets (uA) | at least 0.5 | 1.06 | 1.01 | 1.09 | 1.05 | 1.07 | extracted | S |
 | `los_clear_level` | Mean photocurrent at which `los` clears (uA) | at most 2.0 | 1.53 | 1.45 | 1.57 | 1.50 | 1.52 | extracted | S |
 | `los_hysteresis` | Clear over set level (dB) | at least 1 | 3.13 | 3.19 | 3.20 | 3.06 | 3.01 | extracted | S |
-| `los_response` | Slower of `los` clearing and setting at 5 uA pp (us) | at most 0.85 | 0.27 | 0.29 | 0.32 | 0.19 | 0.22 | extracted | S |
+| `los_response` | Slower of `los` clearing and setting at 5 uA pp (us) | at most 0.85 | 0.24 | 0.26 | 0.29 | 0.18 | 0.19 | extracted | S |
 | `los_dark` | `los` high and `data` low in the dark after calibration | set | set | set | set | set | set | extracted | S |
 | `los_dark_mismatch` | The same, worst of 20 samples | set | set | set | n/a | n/a | n/a | extracted | S |
 | `la_trim_range` | Limiting amplifier trim code, 20 samples | 1 to 14 | 3 to 15 | 1 to 15 | n/a | n/a | n/a | extracted | S |
@@ -189,7 +189,7 @@ The input node itself holds up to far larger currents. `in_sig` moves by at most
 
 ## Area
 
-The RGC core is drawn, and its area is 2684.5 um2 (31.7 x 84.6 um, `rgc_core.area_um2`, C, layout). The other blocks are not drawn yet. For them we give the device area, the sum of W x L of every transistor, `res_high_po` resistor body and MIM capacitor in their schematics (A, schematic). It leaves out wiring, spacing, wells, guard rings and resistor heads, so it is a lower bound. The drawn core is 4.8 times its own device area of 563.1 um2.
+The RGC core is drawn, and its area is 2684.5 um2 (31.7 x 84.6 um, `rgc_core.area_um2`, C, layout). The other blocks, the receiver's among them, are not drawn yet. For them we give the device area, the sum of W x L of every transistor, `res_high_po` resistor body and MIM capacitor in their schematics (A, schematic). It leaves out wiring, spacing, wells, guard rings and resistor heads, so it is a lower bound. The drawn core is 4.8 times its own device area of 563.1 um2.
 
 | Block | Transistors (count, um2) | Resistors (count, um2) | MIM capacitors (count, um2) | Area (um2) | Source |
 |---|---|---|---|---|---|
@@ -199,22 +199,29 @@ The RGC core is drawn, and its area is 2684.5 um2 (31.7 x 84.6 um, `rgc_core.are
 | `comparator` | 47, 388.6 | 8, 225.6 | 0 | 614.2 | A |
 | `bias` | 33, 160.2 | 11, 189.4 | 3, 300.0 | 649.6 | A |
 | Front end, at least | | | | 4844.0 | C and A |
+| `threshold` | 6, 16.4 | 2, 265.0 | 2, 1590.5 | 1871.8 | A |
+| `la_input` | 61, 237.6 | 2, 21.1 | 1, 25.0 | 283.8 | A |
+| `la_stage`, two of them | 6, 100.8 | 4, 115.6 | 0 | 216.4 | A |
+| `to_cmos` | 23, 24.8 | 0 | 0 | 24.8 | A |
+| `los_detector` | 99, 909.8 | 30, 1064.0 | 0 | 1973.8 | A |
+| Receiver, at least | | | | 4370.6 | A |
+| Front end and receiver, at least | | | | 9214.6 | C and A |
 
-The calibration FSM is standard cells. The flow places it with 203 instances (32 flip-flops and 51 timing-repair buffers among them) and 1894.3 um2 of cell area in an 80 x 80 um die (`finish__design__instance__area` and `finish__design__die__area` in the flow's own report of run S, which the `flow` bench prints as `cell_area_um2` and `die_area_um2`). The die is sized for the stock power grid and is not a floorplan of the chip.
+The calibration FSM is standard cells. The flow places it with 2997.9 um2 of cell area in a 100 x 100 um die (`finish__design__instance__area` and `finish__design__die__area` in the flow's own report of run S, which the `flow` bench prints as `cell_area_um2` and `die_area_um2`). The die is sized for the stock power grid and is not a floorplan of the chip.
 
 ## Plots
 
-The plots below were drawn by `make datasheet` from the sign-off run of the front end before the receiver was added (31 calibration cycles, a `gain_stage` as the load). They have not been redrawn with the receiver in the top, and their figures differ from the tables above by the receiver's load (for example 522 in place of 505 MHz of bandwidth at tt).
+The plots below were drawn by `make datasheet` from the clean-clone CI run of the sign-off (run S) and from run D, with the receiver in the top.
 
 The transimpedance over the five corners (S, extracted). The dotted lines mark the 66 dBOhm and 250 MHz limits.
 
 ![Transimpedance over the five corners](img/datasheet_transimpedance.png)
 
-The eye at tt and at ss_cold, the corner with the lowest eye opening (S, extracted). The PRBS7 pattern started at 1.8 us, after `done` (1.725 us), in the run that drew these plots, and each trace spans one unit interval (3.33 ns) either side of the sampling instant. The dashed line is the eye's mid level.
+The eye at tt and at ss_cold, the corner with the lowest eye opening (S, extracted). The PRBS7 pattern starts at 2.35 us, after `done` (about 2.33 us), and each trace spans one unit interval (3.33 ns) either side of the sampling instant. The dashed line is the eye's mid level.
 
 ![Eye at tt](img/datasheet_eye_tt.png) ![Eye at the worst corner](img/datasheet_eye_worst.png)
 
-The calibration at a wake at tt (S, extracted), with nominal devices and with mismatch sample 5, which has the largest untrimmed offset at tt (12.0 mV). Supply and bias ramp up over the first 200 ns, reset is released at the end of the ramp, and the search fires the comparator from the 13th clock edge on, six times for the coarse code and three times for the fine code. The code is read from the DAC's inputs and drawn in coarse steps, with the fine code as quarters. The nominal circuit returns to the zero trim (coarse 32, fine 3), and sample 5 settles at coarse 34, fine 2 with a residual of 1.03 mV. Reset is asserted again at 2.15 us, and the offset while it is held is the untrimmed one.
+The calibration at a wake at tt (S, extracted), with nominal devices and with mismatch sample 5, which has the largest untrimmed offset at tt (12.0 mV). Supply and bias ramp up over the first 200 ns, reset is released at the end of the ramp, and the search fires the comparator from the 13th clock edge on, six times for the coarse code and three times for the fine code, after which the FSM trims the limiting amplifier and the loss-of-signal reference in 12 more cycles. The code is read from the DAC's inputs and drawn in coarse steps, with the fine code as quarters. The nominal circuit returns to the zero trim (coarse 32, fine 3), and sample 5 settles at coarse 34, fine 2 with a residual of 1.03 mV. Reset is asserted again at 2.75 us, and the offset while it is held is the untrimmed one.
 
 ![Calibration transient at tt](img/datasheet_calibration.png)
 

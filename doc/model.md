@@ -58,7 +58,7 @@ The pair must be allowed to be complex. The fitted Q is between 0.57 and 0.64 at
 
 ## Results
 
-The tables in this section come from the sign-off run of the front end before the receiver was added, with a `gain_stage` as the load. With the receiver as the load the same bench gives a bandwidth agreement of 0.47 to 1.46 % over the five corners (`signoff sim signoff/runeye.toml model`, extracted core), and the fitted figures in the tables have not been refreshed.
+The tables in this section come from the sign-off run of the front end before the receiver was added, with a `gain_stage` as the load. With the receiver as the load the same bench gives a bandwidth agreement of 0.43 to 1.43 % over the five corners (`signoff sim signoff/runeye.toml model`, extracted core), and the fitted figures in the tables have not been refreshed.
 
 The figures below come from `signoff run signoff/runeye.toml`, whose `model` bench runs at each corner on the extracted core with the other blocks as schematic. Columns marked transistors are from those netlists, and columns marked model are from the compiled model fitted to them.
 
