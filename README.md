@@ -121,7 +121,7 @@ make eye     # the whole front end calibrating and taking PRBS7 at tt, with buil
 make test    # the pytest suite: measurements with known answers and the FSM in d_cosim
 ```
 
-Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at 18e20a0 on 8 cores it took 1101 s (18 minutes) and 88.4 CPU minutes, above the aim of 60 and within the limit of 180. Before the receiver the same CI had taken 904 s and 85.6 CPU minutes. With the receiver each `cal` run is a third longer (3.05 us in place of 2.45 us, with the receiver's devices), and the new benches take about 3 minutes a corner for `sens` (4.8 us, 470 bits at 300 Mb/s) and about 1.2 minutes a corner for `los` (6.5 us, which its planted fault runs again at every corner). Their transients are already short: `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
+Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at 95f0fbe on 8 cores it took 1071 s (18 minutes) and 87.6 CPU minutes, above the aim of 60 and within the limit of 180. Before the receiver the same CI had taken 904 s and 85.6 CPU minutes. With the receiver each `cal` run is a third longer (3.05 us in place of 2.45 us, with the receiver's devices), and the new benches take about 3 minutes a corner for `sens` (4.8 us, 470 bits at 300 Mb/s) and about 1.2 minutes a corner for `los` (6.5 us, which its planted fault runs again at every corner). Their transients are already short: `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
 
 Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples and the limiting amplifier and loss-of-signal testbenches with nominal devices, `make crossings` and `make range` the crossing and trim-range runs, `make psrr` the supply rejection from `vdd` and `pd_return`, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
 
