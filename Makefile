@@ -36,7 +36,7 @@ plots: eye
 	cp build/plots/eye_tt.png build/plots/ac_tt.png doc/img/
 
 signoff: setup layout model
-	signoff run signoff/rgc_core.toml
+	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 
 # DESIGN REVIEW RUNS: rounding either side of a fine threshold (0.25 uA) and of a coarse one
@@ -55,21 +55,39 @@ review: setup layout
 clean:
 	rm -rf build
 
-# DRAWN CORE: the GDS from the kit's device generators, and a picture of it
+# DRAWN BLOCKS: the GDS of each from the kit's device generators, and pictures of them
 .PHONY: layout layout-png layout-caps
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := rgc_core $(filter gain_stage comparator dac bias,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 # Magic exits with status 0 after a script error, so the GDS is removed first and checked afterwards.
-layout:
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
 	mkdir -p build/layout
-	rm -f build/layout/rgc_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rgc_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s build/layout/rgc_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
-	grep '^rgc_core:' build/layout/magic.log
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; exit 1; }
+	grep '^$*:' build/layout/$*.log
+
+# Magic's antenna check with the kit's rules, which signoff's drc leaves out. A planted
+# long gate poly must fail it, so that a check that finds nothing is known to look.
+.PHONY: antenna
+antenna: layout
+	mkdir -p build/antenna
+	for cell in $(DRAWN); do \
+	  ANTENNA_CELL=$$cell ANTENNA_GDS=build/layout/$$cell.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl \
+	    < /dev/null > build/antenna/$$cell.log 2>&1; \
+	  grep -q "^$$cell: antenna violations 0$$" build/antenna/$$cell.log || { tail -n 5 build/antenna/$$cell.log; exit 1; }; \
+	  grep "^$$cell: antenna violations" build/antenna/$$cell.log; \
+	done
+	ANTENNA_CELL=antenna_long_gate_poly ANTENNA_SCRIPT=$(CURDIR)/tests/cases/antenna_long_gate_poly.tcl \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl < /dev/null > build/antenna/planted.log 2>&1
+	grep -E "^antenna_long_gate_poly: antenna violations [1-9]" build/antenna/planted.log || { tail -n 5 build/antenna/planted.log; exit 1; }
 
 layout-png: layout
-	klayout -zz -r layout/render_png.py
+	klayout -zz -rd cells="$(DRAWN)" -r layout/render_png.py
 
 # wiring capacitance of each signal and replica twin net, from signoff's extraction
 layout-caps: layout

@@ -94,17 +94,4 @@ Xsr_outb_pb out_b out sr_outb_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0
 Xsr_outb_na out_b set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsr_outb_nb out_b out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOADS
-* estimated wire loads
-Cw_tail_gate tail_gate vss 5f
-Cw_inp_gate inp_gate vss 5f
-Cw_inn_gate inn_gate vss 5f
-Cw_pre_tail pre_tail vss 3f
-Cw_pre_n pre_n vss 5f
-Cw_pre_p pre_p vss 5f
-Cw_clk_latch clk_latch vss 5f
-Cw_set_n set_n vss 2f
-Cw_reset_n reset_n vss 2f
-Cw_out out vss 5f
-
 .ends comparator

@@ -223,21 +223,4 @@ xinv_test_sig_p gate_test_sig test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xinv_test_dump_n gate_test_dump gate_test_sig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_test_dump_p gate_test_dump gate_test_sig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ESTIMATED WIRE LOADS
-cw_sig iout_sig vss 10f
-cw_rep iout_rep vss 10f
-cw_vbp vbp vss 30f
-cw_sum0 sum0 vss 1f
-cw_sum1 sum1 vss 2f
-cw_sum2 sum2 vss 3f
-cw_sum3 sum3 vss 5f
-cw_sum4 sum4 vss 8f
-cw_sum5 sum5 vss 14f
-cw_sum_rc sum_rc vss 1f
-cw_fsum0 fsum0 vss 1f
-cw_fsum1 fsum1 vss 1f
-cw_fsum2 fsum2 vss 2f
-cw_sum_rf sum_rf vss 1f
-cw_sum_test sum_test vss 2f
-
 .ends dac

@@ -40,7 +40,7 @@ The way to these sizes is set out in three design failure notes: "Larger compara
 
 ## Testbench
 
-`benches/blocks/comparator.sp` is run by `signoff sim benches/blocks/blocks.toml comparator --corner C [--samples N]`, so the kit supplies the corner and the mismatch. `make blocks` runs it at the five corners with nominal devices and with 40 fixed-seed mismatch samples at tt and at ss_cold. Every figure below comes from that target, on the schematic.
+`benches/blocks/comparator.sp` is run by `signoff sim benches/blocks/blocks.toml comparator --corner C [--samples N]`, so the kit supplies the corner and the mismatch. `make blocks` runs it at the five corners with nominal devices and with 40 fixed-seed mismatch samples at tt and at ss_cold. Every figure below comes from that target, on the schematic, which carries no wire loads since the block was drawn (the extraction supplies them, see Layout).
 
 - `vbn` comes from the `bias` block with its 20 uA reference.
 - Each input is driven through 400 ohm with 60 fF to ground, an estimate of the follower output. The common mode is the front end's output common mode at the same corner (the `ac` bench's `out_cm_v`), which the configuration gives as the parameter `vcm`.
@@ -57,12 +57,12 @@ The offset adds directly to the trimmed output offset, because the comparator re
 
 | Corner | Common mode | Samples (seeds) | Mean | Sigma | Least | Greatest |
 |--------|-------------|-----------------|------|-------|-------|----------|
-| tt | 1.108 V | 40 (1 to 40) | -0.15 mV | 0.81 mV | -1.95 mV | +1.29 mV |
-| ss_cold | 0.880 V | 40 (1 to 40) | -0.12 mV | 0.76 mV | -1.84 mV | +1.38 mV |
+| tt | 1.108 V | 40 (1 to 40) | -0.14 mV | 0.72 mV | -1.20 mV | +1.62 mV |
+| ss_cold | 0.880 V | 40 (1 to 40) | -0.13 mV | 0.67 mV | -1.10 mV | +1.45 mV |
 
 The first cut gave a sigma of 1.61 mV at tt and 1.52 mV at ss_cold from the same target. With nominal devices the switching point lies within the 16 uV resolution of zero at all five corners. The hysteresis was at most one resolution step (16 uV) in every sample, so `out` does not remember its last decision.
 
-Forty samples give the sigma to within 0.85 to 1.23 times the estimate (90 % confidence), so at ss_cold it lies between 0.64 and 0.94 mV. The pair alone accounts for about 0.61 mV of it, and the loads and the latch, divided by the preamplifier's gain, for the rest.
+Forty samples give the sigma to within 0.85 to 1.23 times the estimate (90 % confidence), so at ss_cold it lies between 0.57 and 0.82 mV. The pair alone accounts for about 0.61 mV of it, and the loads and the latch, divided by the preamplifier's gain, for the rest. The samples draw the bias block's mismatch as well, and a change to the bias block's devices gives each seed a different draw for the comparator too.
 
 ## Nominal performance
 
@@ -71,16 +71,16 @@ With nominal devices (`make blocks`, schematic):
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|----|---------|--------|---------|--------|
 | Input common mode (V) | 1.108 | 0.880 | 0.962 | 1.260 | 1.344 |
-| Preamplifier gain | 10.5 | 12.2 | 9.8 | 10.4 | 8.3 |
+| Preamplifier gain | 10.5 | 12.4 | 10.0 | 10.4 | 8.3 |
 | Latch input level `pre_level_v` (V) | 1.18 | 0.97 | 0.91 | 1.43 | 1.38 |
-| Decision time, 0.25 mV overdrive (ns) | 0.66 | 1.14 | 1.17 | 0.44 | 0.51 |
+| Decision time, 0.25 mV overdrive (ns) | 0.59 | 0.99 | 1.04 | 0.38 | 0.44 |
 | Preamplifier tail node (V) | 0.52 | 0.27 | 0.41 | 0.64 | 0.78 |
-| Supply current, `en` high (uA) | 66.5 | 65.4 | 66.5 | 67.3 | 68.9 |
+| Supply current, `en` high (uA) | 66.0 | 64.9 | 66.0 | 66.8 | 68.4 |
 | Supply current, `en` low (uA) | 0.001 | 0.003 | 0.03 | 0.00 | 1.09 |
-| Input capacitance per side, `en` high (fF) | 1206 | 1235 | 1198 | 1226 | 1129 |
+| Input capacitance per side, `en` high (fF) | 1201 | 1230 | 1194 | 1221 | 1124 |
 | Input capacitance per side, `en` low (fF) | 29.8 | 31.2 | 32.7 | 26.9 | 28.3 |
 
-Over the 40 samples at ss_cold the decision time stays between 1.08 and 1.20 ns and the gain between 11.7 and 12.7, and the supply current with `en` high between 61 and 69 uA. `out` was within 10 % of a rail at the end of every evaluation, which the measurement checks. The decision time is far below the 10 ns that the calibration sequence allows at ss_cold.
+Over the 40 samples at ss_cold the decision time stays between 0.96 and 1.08 ns and the gain between 12.0 and 12.9, and the supply current with `en` high between 61 and 68 uA. `out` was within 10 % of a rail at the end of every evaluation, which the measurement checks. The decision time is far below the 10 ns that the calibration sequence allows at ss_cold.
 
 ## Input capacitance
 
@@ -88,7 +88,7 @@ The figures below are per side, at the pins, for a differential input. The first
 
 | `en` | This design | First cut | Added |
 |------|-------------|-----------|-------|
-| high (calibration) | 1.13 to 1.23 pF | 0.26 to 0.31 pF | 0.87 to 0.94 pF more |
+| high (calibration) | 1.12 to 1.23 pF | 0.26 to 0.31 pF | about 0.9 pF more |
 | low (reception) | 27 to 33 fF | 68 to 84 fF | 38 to 52 fF less |
 
 With `en` high nearly all of it is the pair's 160 um2 of gate with its Miller share, seen through the input switches. It loads the followers only during calibration, and the testbench's trial decision, 19 ns after a 50 mV step through the 400 ohm estimate of the follower, shows no hysteresis at any corner. The front end's own settling after a code change with this load is for the `cal` bench to show.
@@ -102,6 +102,67 @@ With `en` low the pins carry only the input switches' diffusions and overlaps, s
 - `out` keeps its last value while `en` is low. After power-up it is unknown until the first evaluation.
 - The inputs may change at any time while `clk` is low.
 
+## Layout
+
+`layout/comparator.tcl` draws the comparator in Magic from the kit's device generators, and `make layout-comparator` writes `build/layout/comparator.gds`. `make layout-png` renders it to `build/layout/comparator.png`, from which the picture below was copied. The GDS is not kept in the repository.
+
+The layout is mirrored about its vertical centre line. The set side (`inn`, `inn_gate`, `pre_p`, `set_x`, `set_n`, `set`, `out_b`) lies on the left and the reset side (`inp`, `inp_gate`, `pre_n`, `reset_x`, `reset_n`, `reset`, `out`) on the right. The bands are listed from the bottom:
+
+| Band | Devices | Arrangement |
+|---|---|---|
+| Logic | enable inverter, clock gating NAND and its inverter, bias switches | nfets below, pfets above, centred |
+| StrongARM pfets | precharge, cross-coupled pfets, buffer and NOR pfets | mirrored |
+| StrongARM nfets | tail in two halves, input devices, cross-coupled nfets, buffer and NOR nfets | mirrored |
+| Preamplifier tail | one device of four fingers | centred |
+| Input pair, lower row | dummy, B A A B B A A B, dummy | common centroid over both rows |
+| Input pair, upper row | dummy, A B B A A B B A, dummy | |
+| Loads | dummy, S R S R S R S R, dummy, with an input switch column on either side | mirrored |
+
+A is a finger on `inp` (drain `pre_n`) and B one on `inn` (drain `pre_p`). S is a segment of `pre_n`'s load and R one of `pre_p`'s.
+
+- Each row of the input pair is one generated device of eight fingers (w=10 l=2), whose fingers the script wires to either side. Each side thus has eight fingers of w=10 in place of the schematic's four of w=20, and five drain strips. Other devices are split too: the tail into four fingers of w=6, each input switch nfet into two of w=10 and each pfet into four, the StrongARM input devices into two of w=2, and the StrongARM tail and the gating inverter into two halves. LVS merges the parts.
+- Devices of l=0.15 are drawn as single fingers, because the generators put every other gate contact of a multi-finger l=0.15 device below the diffusion.
+- Every strip and gate reaches a metal 2 track of its net along its row through metal 1, and metal 3 links and spines join the tracks of different rows. A gate shared by an nfet and a pfet is one vertical metal 1 line through the channel between their rows. The spines run along both sides, partly over the dummies and the switch columns, from the centre outwards `pre_*`, `in*_gate`, `en`, `en_b` and `vdd`.
+- The tracks of one side are the mirror image of the other's. In the input pair each drain and gate track also covers the mirror of its twin's reach, and the two rows swap the heights of the two sides' tracks, so both sides carry the same wire.
+- `set_n` and `reset_n` cross the centre line on two tracks of equal length placed symmetrically in the channel between the StrongARM rows, and so do `out` and `out_b`. Two `clk_latch` tracks between the two pairs shield them from each other (design failure note "Drawn comparator repeated its previous decision").
+- The two load chains are mirror images, with their vdd ends at the ends of the row. Their middle joints (`load_n_2`, `load_p_2`) overlap and take two track heights, which is the only wiring of the differential path that is not mirrored. As in the RGC core, a mirrored row cannot be common-centroid, and the centroids of the two chains lie one pitch (1.89 um) apart.
+- A p-tap ring on vss surrounds the block, with bars between the bands. The logic and StrongARM pfets share one n-well with an n-tap bar between their rows. Each input switch pfet has its own n-well, whose tap is fed from the loads' vdd track.
+- The dummies have every terminal on vss, so LVS drops them.
+- Every port is labelled on metal in the top cell and numbered in the schematic's port order. The inner nets of the differential path, the loads' joints and the logic's nets are labelled too.
+
+![comparator layout](img/comparator_layout.png)
+
+### Sign-off figures
+
+The `comparator` bench (`benches/comparator_offset.sp` with `benches/post_comparator_offset.py`) is a short form of the block testbench's offset search. It drives the extracted comparator as the block testbench does, through 400 ohm with 60 fF per side at the corner's `vcm`, with `vbn` from the bias block's schematic and `clk` at 20 MHz through a `sky130_fd_sc_hd__buf_2`. `en` is tied high and `out` drives a `sky130_fd_sc_hd__buf_1`. After a preamble of -50 mV and again after one of +50 mV, a bisection of 11 runs over -8 to +8 mV brackets the switching point to 7.8 uV. `offset_mv` is the mean of the two switching points, which resolves 3.9 uV, and `hysteresis_mv` is their difference as in the block testbench. The post script fails the run if a bracket is wider than 10 uV, if the trials do not bracket the switching point, or if `out` ends more than 10 % of the supply away from a rail.
+
+The extracted figures come from `signoff run signoff/comparator.toml` and the schematic ones from `signoff sim signoff/comparator.toml comparator --corner C --schematic`, all with nominal devices:
+
+| Figure | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| `comparator.offset_mv` (mV) | extracted | +0.004 | -0.004 | -0.004 | +0.004 | +0.004 | -0.5 to +0.5 |
+| `comparator.offset_mv` (mV) | schematic | 0 | 0 | 0 | 0 | +0.004 | |
+| `comparator.hysteresis_mv` (mV) | extracted | 0 | -0.016 | -0.016 | +0.016 | +0.016 | |
+| `comparator.hysteresis_mv` (mV) | schematic | +0.008 | -0.008 | -0.008 | +0.008 | 0 | |
+
+Both netlists lie within one resolution step of zero offset at every corner, so the drawing adds no offset that the bench can resolve. The extracted hysteresis stays within two bisection steps.
+
+The same run ends in SIGNOFF PASS. It finds no DRC violation in the KLayout deck or Magic's full rules, and an LVS match of 55 devices and 8 ports. It gives an area of 2601.8 um2 (`comparator.area_um2`, 29.25 by 88.95 um including the tap implants) and 308.3 fF of extracted wiring capacitance (`comparator.wiring_fF`), and took about 1.5 CPU minutes for the five corners. Density rules do not apply to the block, which is not a finished tile, and signoff runs no antenna rules on it.
+
+The wiring capacitance of the key nets is summed from signoff's extraction (`signoff extract signoff/comparator.toml comparator`, the same netlist as the run above):
+
+| Nets | Set side (fF) | Reset side (fF) |
+|---|---|---|
+| `inn`, `inp` | 15.79 | 15.79 |
+| `inn_gate`, `inp_gate` | 46.20 | 45.75 |
+| `pre_p`, `pre_n` | 26.56 | 26.36 |
+| `set_x`, `reset_x` | 4.88 | 4.89 |
+| `set_n`, `reset_n` | 9.34 | 9.34 |
+| `set`, `reset` | 5.04 | 5.04 |
+| `out_b`, `out` | 8.46 | 7.71 |
+
+`set_n` and `reset_n` differ by 2 aF and `set_x` and `reset_x` by 7 aF. The larger differences lie on driven nodes that settle long before the clock edge (`pre_*` by 0.20 fF, `in*_gate` by 0.45 fF) or behind the buffers (`out`, `out_b`). The common nodes carry 26.5 fF (`pre_tail`), 4.4 fF (`sa_tail`) and 13.9 fF (`clk_latch`).
+
 ## Not run
 
 The following were not run with the committed testbench:
@@ -109,4 +170,4 @@ The following were not run with the committed testbench:
 - Kickback at the inputs, the charge that the input switches inject at each edge of `en`, and the settling of `vbn` and of the preamplifier after `en` rises.
 - Offset with mismatch at ss_hot, ff_cold and ff_hot.
 - Decisions with less than 0.25 mV of overdrive, and transient noise (ngspice devices are silent in transient).
-- Layout and extracted parasitics. The wire loads in the netlist are estimates.
+- The block testbench on the extracted netlist. Only the switching point with nominal devices is simulated extracted (see Layout).

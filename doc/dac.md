@@ -48,7 +48,7 @@ The subcircuit line is `.subckt dac d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse roun
 
 The fine unit is a stack because a single w=1 l=16 device, the first cut, fell well under a quarter of the coarse unit at the cold corners (design failure note "Single long fine unit fell short of a quarter"). In the stack the bottom segment, whose drain is the unit's output, carries the unit's name. The switch bodies are at vdd. On a rising bit the signal switch turns on before the replica switch turns off, and on a falling bit both are briefly off.
 
-Estimated wire loads: 10 fF on each output, 30 fF on vbp and 1 to 14 fF on the sum nodes.
+The schematic holds no wire loads. The extraction of the drawn DAC supplies them (see Layout).
 
 ## Testbench
 
@@ -169,11 +169,82 @@ The specification's stretch row asks for at most 5 mV of output offset after tri
 
 The two parts come from separate block testbenches, so the sum is a bound built from each part's worst sample, not a figure of the whole circuit. Noise is not in it, because ngspice devices are silent in transient. The whole-circuit figure comes from `signoff run signoff/runeye.toml` (extracted core, other blocks schematic), with the FSM searching both codes: the worst of 20 samples is 1.90 mV at tt and 1.65 mV at ss_cold, so the stretch row is met at both corners. Its worst sample at tt (sample 15) keeps the zero trim's coarse code and moves the fine code from 3 to 2. Its untrimmed offset is 0.15 mV, within half a fine step of zero, so a comparator without offset would have kept fine code 3. The comparator's own offset in that sample moved the search one fine step away.
 
+## Layout
+
+`layout/dac.tcl` draws the DAC in Magic from the kit's device generators, and `make layout-dac` writes `build/layout/dac.gds`. The picture below was rendered from it by `layout/render_png.py`, as `make layout-png` does, and scaled down. The GDS is not kept in the repository.
+
+The unit array takes the left of the block. A channel of sum node spines runs down its right side, and the switches with their drivers stand in a column beyond it. A p-tap ring on vss surrounds everything.
+
+![dac layout](img/dac_layout.png)
+
+### Unit array
+
+The array is four slots wide. A slot holds a pair, one generated device of two w = 1 um, l = 4 um units that share their drain strip and have their sources on vdd. A fine unit is one generated device of four w = 1.12 um fingers over two slots, with its three inner strips left open, so that the fingers form the series stack of the schematic. The rows of the upper half, from the top:
+
+| Row | Slots, left to right |
+|---|---|
+| 1, 2 | bit 5, four pairs each |
+| 3 | bit 4, bit 3, bit 4, bit 2 |
+| 4 | bit 3, bit 4, split pair (bit 1 and bit 0), bit 4 |
+| 5 | two dummy pairs, fine signal unit |
+| 6 | test unit, fine bit 2 |
+| 7 | fine bit 2, test unit |
+| 8 | fine bit 1, fine bit 0 |
+
+- The lower half (rows 9 to 16) is the upper half turned by 180 degrees about the array centre, so every bit has its centroid there. Where the upper half holds a single unit, its image holds another: bit 0 pairs with the coarse rounding unit (the split pair of row 13), the fine signal unit with the fine rounding unit, and fine bit 0 with the fifth test unit. Bit 1 has one unit in each split pair. The replica unit has no twin and takes the right-hand dummy pair of row 12.
+- Bit 5 fills the two outer rows so that its sum node needs one track in each half, because `sum5` is one of the nodes whose wiring counts towards the output capacitance. A linear gradient cancels as for every bit. A bowl-shaped one moves bit 5 against the inner bits and would show as DNL at the major carry. The mismatch figures above come from the schematic and do not hold it.
+- A dummy row of four pairs lies above row 1 and below row 16, and every row ends in a one-finger dummy on each side. Every dummy has its gate on vdd as well as its strips, so LVS drops it and it puts no load on `vbp`.
+- Rows alternate upright and upside down. Each upright row and the row under it face a 0.95 um channel that holds an n-tap, whose metal 1 is the vdd rail of both rows, and each upside-down row shares a `vbp` line with the row under it. Every row therefore has a tap on one side and a `vbp` line on the other. N-tap bars close the well on the left, right, top and bottom.
+- `vbp` runs on these metal 1 lines, tied together by four metal 2 straps over the gates at x = -15.9, -6.7, 6.7 and 15.9 um.
+- Each drain strip rises on a metal 2 stub to its net's track over the channel. Where the facing row's stub already uses the column, the strip reaches sideways on metal 1 over its own gate first. The stubs are as wide as their vias (0.28 um), inside the strip's contacted diffusion.
+- The tracks of a channel spread over its two rows. `sum5`, `fsum0`, `fsum1` and the two outputs run on metal 4 at the edges of their band (over the upper row where a net has the channel to itself), and the other sum nodes on metal 3, packed 0.775 um apart away from them. A fine unit whose node reaches `iout_sig` at mid-code has its drain on the right, next to the spines, and the stack facing it across the channel has its drain at the far end.
+
+### Spines, switches and outputs
+
+- Twelve metal 2 spines at 0.7 um pitch join the tracks of each sum node, in the order `sum5`, `fsum0`, `fsum1`, `sum_test`, `fsum2`, `sum4`, `sum0`, `sum2`, `sum3`, `sum1`, `sum_rc`, `sum_rf` from the array outwards.
+- The switch column has one channel a bit, from the top: `test`, `d5`, `d0`, `d4`, `f0`, `f1`, `f2`, `d2`, `d3`, `d1`, `round_coarse`, `round_fine`. A channel holds the switch pair as one low-threshold device whose middle strip is the sum node, and the two inverters as one pfet pair and one nfet pair. The first inverter's output runs above the devices and the second's below. The input comes in on metal 2 from the right edge.
+- Each sum node leaves its switch on metal 4 and turns onto its spine. The switches are placed at the height of one of their net's tracks where the pitch of the column allows, so that most stubs meet a track end without a turn.
+- `iout_sig` and `iout_rep` run on metal 2 spines over the left and right strips of the switch column. The test switch dumps to vss on the right at the top of the column, and the two rounding switches on the left at the bottom, so no vss line crosses an output spine.
+- Each output spine has one metal 4 track from its always-on unit, the fine signal unit in row 5 and the replica unit in row 12. Both units sit at the right end of their rows. The two tracks have one length, and so have the two spines, whose `iout_sig` one runs on past the test switch. The replica output serves the two rounding switches where the signal output serves the test switch.
+- The driver pfets share the n-well, the nfets stand outside it, and metal 3 straps carry vdd and vss to them from the tap bars.
+- Every port is labelled on metal in the top cell, numbered in the schematic's port order, and so are the twelve sum nodes on their spines.
+
+### Sign-off figures
+
+The `dac` bench (`benches/dac_cap.sp`, with `benches/post_dac_cap.py`) sets mid-code through `benches/include/midcode.sp` and takes `vbp` from the bias block fed 20 uA. Both outputs are held by voltage sources at the level of `in_sig` at that corner. The deck finds it from the operating point of a second DAC driving a copy of the core on its own bias block, and moves both sources there before an AC sweep from 90 to 110 MHz with 1 V on the `iout_sig` source only. The deck writes C = -Im(I)/(2 pi f) over the sweep, where I is the current of the `iout_sig` source, and the post script reads it at 100 MHz and voids the run if it is not positive.
+
+| Corner | `in_sig` level (V) | Schematic (fF) | Extracted (fF) | Added by the drawing (fF) |
+|---|---|---|---|---|
+| tt | 0.709 | 17.74 | 36.64 | 18.90 |
+| ss_cold | 0.691 | 9.96 | 21.57 | 11.61 |
+| ss_hot | 0.661 | 19.65 | 37.18 | 17.53 |
+| ff_cold | 0.732 | 17.13 | 37.73 | 20.60 |
+| ff_hot | 0.716 | 23.09 | 46.61 | 23.52 |
+
+The extracted column comes from `signoff run signoff/dac.toml`, and the schematic one from `signoff sim signoff/dac.toml dac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`. The row asks for at most 50 fF at every corner. The 20 to 35 fF given in the architecture note (Runeye front end: architecture, section "The rest of the front end drawn") held the schematic's old wire estimates, and the schematic now has none. The figure moves with the corner mostly through `sum5`: the bit 5 switch sits nearest to saturation at ss_cold and hides most of the node there, and passes the most of it at ff_hot.
+
+The same sign-off run ends in SIGNOFF PASS. It gives an area of 2739.8 um2 (`dac.area_um2`, 65.25 by 41.99 um with the implants) and 630.4 fF of extracted wiring capacitance (`dac.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 193 devices and 17 ports. The planted fault `dac_unit_on_wrong_bit` (one unit of the top left bit 5 pair on `sum4`) is caught by LVS, which finds bit 4 at W = 17 um and bit 5 at W = 31 um. The run takes about 25 s of CPU time. Density rules do not apply to the block, which is not a finished tile, and signoff runs no antenna check.
+
+### Wiring capacitance
+
+Summed from the capacitors of the netlist of the same run (`build/signoff/dac/netlists/dac.spice`):
+
+| Net | Wiring (fF) | To vdd (fF) | To `vbp` (fF) |
+|---|---|---|---|
+| `iout_sig` | 9.02 | 2.46 | 0.33 |
+| `iout_rep` | 11.03 | 2.41 | 0.26 |
+| `sum5` | 22.55 | 8.21 | 6.82 |
+| `fsum0` | 3.88 | 0.88 | 0.31 |
+| `fsum1` | 7.58 | 1.73 | 1.30 |
+| `vbp` | 203.74 | 158.77 | |
+
+The two outputs couple 0.78 fF into each other. `iout_rep` carries 2.0 fF more than `iout_sig`, which is 0.4 % of the 0.5 pF that each RGC input sees. `sum5` has the most wiring of the three sum nodes: two tracks of about 38 um across the bit 5 rows, a spine of about 30 um and the stubs of its 16 pairs. `vbp` holds the metal 1 lines, the straps and the poly of 121 unit gates, most of it over the n-well.
+
 ## Not run
 
 The following were not run with the committed testbench:
 
-- Settling and glitch charge after a code change, and the output capacitance of each port.
+- Settling and glitch charge after a code change, and the output capacitance of every port but `iout_sig` at mid-code.
 - Transients with mismatch, and mismatch at ss_hot, ff_cold and ff_hot.
 - Supply and substrate coupling, and the start-up of `vbp` with the added fine units' gate area on it.
-- Layout and extracted parasitics. The wire loads are estimates.
+- The block testbench on the extracted DAC. It runs on the schematic, and the drawing enters only through the output capacitance row (see Layout).
