@@ -31,7 +31,7 @@ The receiver's pins that reach the system:
 
 ## Results
 
-Every figure in the first table comes from one run of `signoff run signoff/runeye.toml` with the kit's models at five corners: tt (1.8 V, 27 C), ss at 1.65 V and -40 or 125 C with resistors and capacitors high, ff at 1.95 V and -40 or 125 C with them low. The RGC core is simulated as extracted from its layout (capacitance only), and the gain stage, DAC, comparator, bias block and the receiver's blocks as schematics with estimated wire loads, since they are not drawn. signoff words such a run "met on the schematic" because part of it is schematic. The mismatch rows are 20 fixed-seed samples of the `cal` bench at tt and at ss_cold.
+Every figure in the first table comes from one run of `signoff run signoff/runeye.toml` with the kit's models at five corners: tt (1.8 V, 27 C), ss at 1.65 V and -40 or 125 C with resistors and capacitors high, ff at 1.95 V and -40 or 125 C with them low. All five blocks of the front end (RGC core, gain stage, DAC, comparator and bias block) are simulated as extracted from their layouts (capacitance only). The analog top is not drawn, so its estimated wire loads between the blocks stay, and the receiver's blocks are schematics with estimated wire loads. signoff words such a run "met on the schematic" because part of it is schematic, and the tables say "front end extracted". The mismatch rows are 20 fixed-seed samples of the `cal` bench at tt and at ss_cold.
 
 | Row | Specification | tt | Worst | Where |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure in the first table comes from one run of `signoff run signoff/runey
 | FSM hold slack, routed, slow and fast corners | at least 0 ns | 0.098 | | flow |
 | FSM detailed-route violations | 0 | 0 | | flow |
 
-The receiver's rows come from the same run. `sens` wakes the receiver, lets the FSM calibrate it and then sends 5 uA pp PRBS7 at 300 Mb/s from `done` (2.34 us) for 470 bits, followed by dark. `los` calibrates and then ramps the mean photocurrent from 0 to 3 uA and back at 1.5 uA/us. Every receiver block is a schematic with estimated wire loads.
+The receiver's rows come from the same run. `sens` wakes the receiver, lets the FSM calibrate it and then sends 5 uA pp PRBS7 at 300 Mb/s from `done` (2.34 us) for 470 bits, followed by dark. `los` calibrates and then ramps the mean photocurrent from 0 to 3 uA and back at 1.5 uA/us. Every receiver block is a schematic with estimated wire loads, and the front end is extracted.
 
 | Row | Specification | tt | Worst | Where |
 |---|---|---|---|---|
@@ -74,32 +74,41 @@ The sensitivity that the transistors show at tt is the `sens` run itself: 5 uA p
 
 The model row compares the Verilog-A model, fitted at each corner from that corner's transistor runs, with the same transistors (model note). The logic and flow rows are run once, since no corner bears on them, and the flow times the FSM at its own slow and fast Liberty corners with a 5 % derate (cal_fsm note). The datasheet (`doc/datasheet.md`) gives every figure at every corner, the sensitivity for a bit-error ratio of 1e-12, the compression point, the area and the main curves.
 
-The stretch offset row (5 mV) is met at both corners, at 1.90 mV (tt) and 1.65 mV (ss_cold) worst of 20 samples, with the fine search after the coarse one. The DAC note sets out what the residual is made of: the fine search's rounding, at most about one fine unit times the transimpedance (1.0 mV at tt, 1.3 mV at ss_cold), and the comparator's offset, whose sigma is 0.81 mV at tt and 0.76 mV at ss_cold (comparator note). The row `calibration_landing` is the project's own. With nominal devices the untrimmed offset, divided by the fine step that the fine search itself shows, names the code that the search must end on, and a wrong early decision, which leaves a whole coarse step that the 15 mV rows do not see, fails it. The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
+The stretch offset row (5 mV) is met at both corners, at 1.90 mV (tt) and 1.65 mV (ss_cold) worst of 20 samples, with the fine search after the coarse one. The DAC note sets out what the residual is made of: the fine search's rounding, at most about one fine unit times the transimpedance (1.0 mV at tt, 1.3 mV at ss_cold), and the comparator's offset, whose sigma is 0.72 mV at tt and 0.67 mV at ss_cold (comparator note). The row `calibration_landing` is the project's own. With nominal devices the untrimmed offset, divided by the fine step that the fine search itself shows, names the code that the search must end on, and a wrong early decision, which leaves a whole coarse step that the 15 mV rows do not see, fails it. The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
 
 ![Eye at tt](doc/img/eye_tt.png)
 
 ![Transimpedance at tt](doc/img/ac_tt.png)
 
-Both plots come from `make eye` (the `eye` and `ac` benches at tt, extracted core).
+Both plots come from `make eye` (the `eye` and `ac` benches at tt, front end extracted).
 
-### Drawn core
+### Drawn blocks
 
-`signoff run signoff/rgc_core.toml` signs off the drawn core alone: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and the `core` bench's bandwidth on the extracted core (the core with the photodiode model, its bias and the gain stage as its load) at every corner. Its area is 2684.5 um2 (`rgc_core.area_um2`, 31.7 x 84.6 um), with the MIM dummy below the array. The dummy's bottom plate is the pin `pd_return`, which must be tied to the photodiode's own return (its cathode bias, vdd or the photodiode's filtered supply), so that ripple between the two reaches both inputs alike. Every bench returns the photodiode model's 0.5 pF there, and `make psrr` gives the rejection from `vdd` and from `pd_return` (rgc_core note).
+All five blocks of the front end are drawn, each by a short Magic Tcl script from the kit's device generators (`layout/`), and each is signed off alone by its own configuration of kind analog: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and one row on the extracted block at every corner. `signoff/runeye.toml` gives every drawn block its layout key, so every bench of the front end simulates all five extracted (capacitance only). The analog top is not drawn, so its estimated wire loads between the blocks stay. The figures below come from `make signoff`, which runs `signoff run` on each block's configuration before the front end's (extracted blocks, the neighbours in each block's own bench as schematics). The areas are signoff's `NAME.area_um2`, with the implants.
 
-| Figure | Specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Core bandwidth, extracted (MHz) | at least 250 | 555.1 | 490.6 | 457.0 | 630.1 | 583.4 |
+| Block | Row on the block alone | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| `rgc_core` | bandwidth of `out_sig - out_rep` (MHz) | at least 250 | 559.9 | 492.7 | 460.9 | 635.9 | 591.4 | 2684.5 (31.7 x 84.6 um) |
+| `gain_stage` | bandwidth driven as the RGC drives it, loaded by the receiver (MHz) | at least 450 | 611.7 | 549.3 | 510.7 | 732.6 | 662.0 | 1763.6 (28.2 x 62.7 um) |
+| `comparator` | switching point with nominal devices (mV) | -0.5 to 0.5 | +0.004 | -0.004 | -0.004 | +0.004 | +0.004 | 2601.8 (29.3 x 89.0 um) |
+| `dac` | capacitance added to `in_sig` at mid-code (fF) | at most 50 | 36.6 | 21.6 | 37.2 | 37.7 | 46.6 | 2739.8 (65.3 x 42.0 um) |
+| `bias` | settling of `vbn`, `vbs` and `vbp` to 1 % after the supply ramp (ns) | at most 400 | 278.0 | 347.0 | 359.0 | 206.5 | 237.2 | 2927.7 (75.7 x 38.7 um) |
 
-<img src="doc/img/rgc_core_layout.png" alt="rgc_core layout" width="200">
+<img src="doc/img/rgc_core_layout.png" alt="rgc_core layout" height="220"> <img src="doc/img/gain_stage_layout.png" alt="gain_stage layout" height="220"> <img src="doc/img/comparator_layout.png" alt="comparator layout" height="220"> <img src="doc/img/dac_layout.png" alt="dac layout" height="150"> <img src="doc/img/bias_layout.png" alt="bias layout" height="150">
 
-The layout and its floorplan are described in the rgc_core note. The transistor rows are common-centroid. The resistor rows are mirrored, so that both sides see the same supply wiring, and a vss shield runs outside each group of spines. `make crossings` runs the short benches at the range crossings that the five corners leave out, and `make range` runs the calibration with known input currents near the ends of the trim range (crossings note). Both are outside CI, and every row holds there.
+The pictures are the core, the gain stage, the comparator, the DAC and the bias block. Each block note describes the floorplan, its matching and what the extraction changed against the schematic. In short, the transistor rows are common-centroid or interleaved with dummies at their ends, and the resistor rows of the core, the gain stage and the comparator are mirrored, so that both sides see the same supply wiring. The DAC's units, fine, rounding and test units among them, lie in one common-centroid array with its switches and drivers beside it. The extraction takes about 8 % off the gain stage's bandwidth, adds 12 to 24 fF to the DAC's output capacitance, and moves the comparator's offset and the bias block's settling by no more than the bench resolves or a few percent.
+
+The core's dummy MIM has its bottom plate on the pin `pd_return`, which must be tied to the photodiode's own return (its cathode bias, vdd or the photodiode's filtered supply), so that ripple between the two reaches both inputs alike. Every bench returns the photodiode model's 0.5 pF there, and `make psrr` gives the rejection from `vdd` and from `pd_return` (rgc_core note).
+
+signoff's DRC on a drawn block leaves antennas aside, so `make antenna`, which CI runs, checks every drawn block with Magic's antenna rules for the kit and finds no violation. It also runs on a planted long gate poly, where it must find some. The block is not a finished tile, so density rules do not apply to it. `make crossings` runs the short benches at the range crossings that the five corners leave out, and `make range` runs the calibration with known input currents near the ends of the trim range (crossings note). Both are outside CI and were last run before the four blocks were drawn.
 
 ### Planted faults
 
 | Fault | Where | Caught by |
 |---|---|---|
-| `gain_load_short`: the gain stage's load resistors drawn 1.65 um long where 3.65 um was meant | `cells/gain_stage.spice` | `transimpedance` (runeye) |
+| `gain_load_short`: the gain stage's load segments drawn 2.6 um long where 5.76 um was meant, in the schematic and the layout alike | `cells/gain_stage.spice`, `layout/gain_stage.tcl` | `transimpedance` (runeye) |
 | `m1_finger_on_signal_drain`: one replica M1 finger of the interleaved row strapped to `out_sig` | `layout/rgc_core.tcl` | `lvs` (rgc_core) |
+| `dac_unit_on_wrong_bit`: one unit of bit 5 drawn onto the sum node of bit 4 | `layout/dac.tcl` | `lvs` (dac) |
 | `rd_drawn_at_sink_length`: the core's RD segments drawn 5.32 um long, the length of RSS, where 9.16 um was meant | `layout/rgc_core.tcl` | `transimpedance` (runeye) |
 | `fsm_settle_off_by_one`: the FSM's settle counter compared with 12 where 11 was meant | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
 | `fsm_fine_end_on_bit1`: the end of the search tested on fine bit 1 where bit 0 was meant, so the last fine bit is never decided | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
@@ -110,7 +119,7 @@ Each is a patch under `tests/faults/` that signoff's `faults` check applies to a
 
 A sixth planted slip, `los_pin_without_done` (the pin `los` following `los_raw` from reset on), is applied by hand and caught by the project's row `squelch_until_done` (4 breaks at tt, los_detector note). It is kept out of `signoff run` because every rerun of it is a whole calibration at five corners.
 
-Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints. It holds no row of the front end. It holds one row of the receiver, `la_trim_range` (above), and the parts of the plan that are not built yet: the drawing of the gain stage, comparator, DAC and bias block, and of the receiver's blocks.
+Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints. It holds no row of the front end. It holds one row of the receiver, `la_trim_range` (above), the part of the plan that is not built yet (the drawing of the receiver's blocks), the checks that notes say were not run, and the antenna check that signoff does not make on drawn blocks, with its stand-in.
 
 ## Getting started
 
@@ -121,7 +130,7 @@ make eye     # the whole front end calibrating and taking PRBS7 at tt, with buil
 make test    # the pytest suite: measurements with known answers and the FSM in d_cosim
 ```
 
-Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the core (`make layout`, Magic from the kit's device generators, into `build/layout/rgc_core.gds`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests and `signoff run` on both configurations in `signoff/`, prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at 95f0fbe on 8 cores it took 1071 s (18 minutes) and 87.6 CPU minutes, above the aim of 60 and within the limit of 180. Before the receiver the same CI had taken 904 s and 85.6 CPU minutes. With the receiver each `cal` run is a third longer (3.05 us in place of 2.45 us, with the receiver's devices), and the new benches take about 3 minutes a corner for `sens` (4.8 us, 470 bits at 300 Mb/s) and about 1.2 minutes a corner for `los` (6.5 us, which its planted fault runs again at every corner). Their transients are already short: `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
+Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the five blocks of the front end (`make layout`, Magic from the kit's device generators, into `build/layout/`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests, the antenna check and `signoff run` on every configuration in `signoff/` (the front end's and one for each drawn block), prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at 95f0fbe on 8 cores it took 1071 s (18 minutes) and 87.6 CPU minutes, above the aim of 60 and within the limit of 180. Before the receiver the same CI had taken 904 s and 85.6 CPU minutes. With the receiver each `cal` run is a third longer (3.05 us in place of 2.45 us, with the receiver's devices), and the new benches take about 3 minutes a corner for `sens` (4.8 us, 470 bits at 300 Mb/s) and about 1.2 minutes a corner for `los` (6.5 us, which its planted fault runs again at every corner). Their transients are already short: `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
 
 Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples and the limiting amplifier and loss-of-signal testbenches with nominal devices, `make crossings` and `make range` the crossing and trim-range runs, `make psrr` the supply rejection from `vdd` and `pd_return`, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
 
@@ -135,9 +144,9 @@ Sign-off is `signoff`, a tool the project needs and does not contain. Only its l
 | `rtl/` | `cal_fsm.sv` and its d_cosim wrapper |
 | `model/` | The Verilog-A model of the signal path |
 | `flow/` | The FSM's OpenROAD-flow-scripts configuration and constraints |
-| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `sens`, `los`, `core`, the command benches `loop`, `model`, `logic` and `flow`, and their post scripts; `logic/` holds the FSM's SystemVerilog testbenches, `blocks/` the comparator, DAC, limiting amplifier and loss-of-signal testbenches, `crossings.toml` and `range.toml` the crossing and trim-range runs, and `datasheet.toml` the datasheet's transfer, noise-density and supply-rejection runs |
-| `layout/` | The Magic Tcl script that draws `rgc_core`, and scripts for its picture and its net capacitances |
+| `benches/` | ngspice decks `ac`, `noise`, `cal`, `eye`, `sens`, `los`, the drawn blocks' `core`, `stage`, `comparator_offset`, `dac_cap` and `bias_settle`, the command benches `loop`, `model`, `logic` and `flow`, and their post scripts; `logic/` holds the FSM's SystemVerilog testbenches, `blocks/` the comparator, DAC, limiting amplifier and loss-of-signal testbenches, `crossings.toml` and `range.toml` the crossing and trim-range runs, and `datasheet.toml` the datasheet's transfer, noise-density and supply-rejection runs |
+| `layout/` | The Magic Tcl scripts that draw `rgc_core`, `gain_stage`, `comparator`, `dac` and `bias`, the antenna check, and scripts for their pictures and the core's net capacitances |
 | `runeye_meas/` | Measurements used by the benches: bandwidth, eye, offset, loop, cycles, the model's fits, compression and sensitivity, bit errors against the bits sent with latency, jitter and ready time, loss-of-signal levels from a ramp and its response, the squelch check, the block testbenches' figures, and netlist edits that find the core's devices by their terminals |
-| `signoff/` | The configurations of the front end (`runeye.toml`, kind models) and of the drawn core (`rgc_core.toml`, kind analog), the locked limits and the pending list |
+| `signoff/` | The configurations of the front end (`runeye.toml`, kind models) and of each drawn block (`rgc_core.toml`, `gain_stage.toml`, `comparator.toml`, `dac.toml` and `bias.toml`, kind analog), the locked limits and the pending list |
 | `doc/` | The datasheet and its plot and area scripts, block notes, the model note, the design review table and the notes on design failures |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -12,7 +12,7 @@ The 10 k and 0.2 pF on `vbn` keep the reference's noise and the comparator's swi
 
 The sink copy's resistor is twenty segments of w = 2.85 um and l = 5.32 um in series, each the segment of which the core's RSS is made (two in series, 1.5 k). It is ten times the core's RSS, as XMSREF is one tenth of MS, and it tracks the core's resistor with the same width and length. The final `vbs` of the settling bench agrees with that of the first cut's ten w = 2 um segments within 0.1 % at every corner (the first cut's run is named in the failure note *vbp settled too slowly after the supply ramp*), so the core's sinks keep their current.
 
-By design the block draws about 78 uA: 20 uA in the reference, 20 uA in the PMOS mirror, 22 uA in the sink copy, 16 uA in the DAC reference and under 0.5 uA in the start-up detector. Its noise share at the input was under 1 nA in the breakdown of `make review` (0.8 nA at tt and 0.3 nA at ff_hot, with the extracted core), from the schematic before the DAC reference was doubled.
+By design the block draws about 78 uA: 20 uA in the reference, 20 uA in the PMOS mirror, 22 uA in the sink copy, 16 uA in the DAC reference and under 0.5 uA in the start-up detector. Its noise share at the input was under 1 nA (0.8 nA at tt and 0.3 nA at ff_hot) in the breakdown of the last `make review` run, which had the extracted core and the bias block's schematic from before the DAC reference was doubled. That run has not been repeated on the present block.
 
 ## Start-up of vbp
 
@@ -65,7 +65,7 @@ The extracted column comes from `signoff run signoff/bias.toml`, and the schemat
 
 `signoff sim signoff/bias.toml bias --corner ss_hot --at t_stop=4u` runs the extracted block for 4 us. It gives the same 359.1 ns, and final values within 0.0002 % of the 1.2 us run.
 
-The same sign-off run ends in SIGNOFF PASS. It gives an area of 2927.7 um2 (`bias.area_um2`, 75.65 by 38.70 um with the implants) and 381.2 fF of extracted wiring capacitance (`bias.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 71 devices and 6 ports. It takes about 46 s of CPU time. Density rules do not apply to the block, which is not a finished tile, and signoff runs no antenna check.
+The same sign-off run ends in SIGNOFF PASS. It gives an area of 2927.7 um2 (`bias.area_um2`, 75.65 by 38.70 um with the implants) and 381.2 fF of extracted wiring capacitance (`bias.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 71 devices and 6 ports. It takes about 46 s of CPU time. Density rules do not apply to the block, which is not a finished tile. signoff runs no antenna check on a drawn block, so `make antenna` runs Magic's check with the kit's antenna rules in its place (listed in `signoff/pending`), and it finds no violation here.
 
 ### Wiring capacitance
 

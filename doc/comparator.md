@@ -147,7 +147,7 @@ The extracted figures come from `signoff run signoff/comparator.toml` and the sc
 
 Both netlists lie within one resolution step of zero offset at every corner, so the drawing adds no offset that the bench can resolve. The extracted hysteresis stays within two bisection steps.
 
-The same run ends in SIGNOFF PASS. It finds no DRC violation in the KLayout deck or Magic's full rules, and an LVS match of 55 devices and 8 ports. It gives an area of 2601.8 um2 (`comparator.area_um2`, 29.25 by 88.95 um including the tap implants) and 308.3 fF of extracted wiring capacitance (`comparator.wiring_fF`), and took about 1.5 CPU minutes for the five corners. Density rules do not apply to the block, which is not a finished tile, and signoff runs no antenna rules on it.
+The same run ends in SIGNOFF PASS. It finds no DRC violation in the KLayout deck or Magic's full rules, and an LVS match of 55 devices and 8 ports. It gives an area of 2601.8 um2 (`comparator.area_um2`, 29.25 by 88.95 um including the tap implants) and 308.3 fF of extracted wiring capacitance (`comparator.wiring_fF`), and took about 1.5 CPU minutes for the five corners. Density rules do not apply to the block, which is not a finished tile. signoff runs no antenna check on a drawn block, so `make antenna` runs Magic's check with the kit's antenna rules in its place (listed in `signoff/pending`), and it finds no violation here.
 
 The wiring capacitance of the key nets is summed from signoff's extraction (`signoff extract signoff/comparator.toml comparator`, the same netlist as the run above):
 

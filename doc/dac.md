@@ -33,7 +33,7 @@ The subcircuit line is `.subckt dac d0 d1 d2 d3 d4 d5 f0 f1 f2 round_coarse roun
 
 ## Bias
 
-`vbp` comes from 8 instances of the coarse unit device in the bias block, diode-connected with source and body at vdd and fed 8 uA from `vbn`. With the bias block's own mirrors the coarse unit comes out 3 % low at tt and 9 % low at ss_cold (table below), which scales every step, the rounding and test currents and the range by the same factor. The fine units sit on the same `vbp`, so the fine to coarse ratio does not depend on the bias.
+`vbp` comes from 16 instances of the coarse unit device in the bias block, diode-connected with source and body at vdd and fed 16 uA from `vbn`. With the bias block's own mirrors the coarse unit comes out 3 % low at tt and 9 % low at ss_cold (table below), which scales every step, the rounding and test currents and the range by the same factor. The fine units sit on the same `vbp`, so the fine to coarse ratio does not depend on the bias.
 
 ## Sizes
 
@@ -70,11 +70,11 @@ With nominal devices (`make blocks`, schematic):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|----|---------|--------|---------|--------|
-| Output level `in_sig` (V) | 0.709 | 0.692 | 0.661 | 0.732 | 0.715 |
+| Output level `in_sig` (V) | 0.709 | 0.691 | 0.661 | 0.732 | 0.716 |
 | Coarse unit (uA) | 0.967 | 0.912 | 0.932 | 1.002 | 0.996 |
 | Coarse step (uA) | 1.934 | 1.824 | 1.864 | 2.003 | 1.992 |
 | Largest DNL (steps) | -0.006 | -0.009 | -0.009 | -0.007 | -0.007 |
-| Largest INL (steps) | +0.005 | +0.007 | -0.007 | -0.005 | -0.005 |
+| Largest INL (steps) | +0.005 | +0.007 | +0.007 | -0.005 | -0.004 |
 | Differential at the zero trim (uA) | -0.008 | -0.006 | -0.007 | -0.009 | -0.008 |
 | Coarse rounding unit (uA) | 0.968 | 0.914 | 0.934 | 1.003 | 0.997 |
 
@@ -106,7 +106,7 @@ With nominal devices (`make blocks`, schematic):
 | Least unit saturation margin (V) | 0.520 | 0.325 | 0.316 | 0.723 | 0.666 |
 | Supply current at the zero trim (uA) | 66.3 | 62.5 | 64.0 | 68.6 | 69.9 |
 
-The highest sum node is that of bit 3 (ss corners), bit 4 (tt) or bit 5 (ff corners). Over the 20 samples at ss_cold the least saturation margin is 0.277 V and the highest sum node 1.103 V. The supply current counts every unit, including the dumped rounding and test units.
+The highest sum node is that of bit 3 (ss corners), bit 4 (tt) or bit 5 (ff corners). Over the 20 samples at ss_cold the least saturation margin is 0.279 V and the highest sum node 1.103 V. The supply current counts every unit, including the dumped rounding and test units.
 
 ## Mismatch
 
@@ -114,20 +114,22 @@ Twenty fixed-seed samples (seeds 1 to 20) at tt and at ss_cold (`make blocks`, s
 
 | Figure | tt | ss_cold |
 |--------|----|---------|
-| Coarse unit, mean and sigma (uA) | 0.970, 0.039 | 0.915, 0.042 |
-| Differential at the zero trim, sigma and range (uA) | 0.19, -0.28 to +0.40 | 0.20, -0.29 to +0.43 |
-| Largest coarse DNL, range over samples (steps) | -0.29 to +0.42 | -0.32 to +0.48 |
-| Largest coarse INL, range over samples (steps) | -0.24 to +0.18 | -0.21 to +0.27 |
-| Smallest and largest coarse step (uA) | 1.34 and 2.66 | 1.21 and 2.59 |
-| Coarse rounding unit, range (uA) | 0.90 to 1.03 | 0.84 to 0.98 |
-| Fine unit over coarse unit, range | 0.2493 to 0.2531 | 0.2480 to 0.2524 |
-| Fine unit, range (uA) | 0.226 to 0.265 | 0.210 to 0.252 |
-| Largest fine DNL, range over samples (fine steps) | -0.042 to +0.039 | -0.049 to +0.044 |
-| Fine rounding unit, range (uA) | 0.225 to 0.268 | 0.209 to 0.256 |
-| Test current, range (uA) | 1.12 to 1.33 | 1.04 to 1.27 |
-| Least unit saturation margin (V) | 0.482 | 0.277 |
+| Coarse unit, mean and sigma (uA) | 0.966, 0.032 | 0.911, 0.035 |
+| Differential at the zero trim, sigma and range (uA) | 0.14, -0.21 to +0.22 | 0.15, -0.22 to +0.24 |
+| Largest coarse DNL, range over samples (steps) | -0.23 to +0.26 | -0.25 to +0.30 |
+| Largest coarse INL, range over samples (steps) | -0.18 to +0.18 | -0.17 to +0.20 |
+| Smallest and largest coarse step (uA) | 1.48 and 2.42 | 1.35 and 2.34 |
+| Coarse rounding unit, range (uA) | 0.91 to 1.03 | 0.85 to 0.98 |
+| Fine unit over coarse unit, range | 0.2487 to 0.2528 | 0.2474 to 0.2523 |
+| Fine unit, range (uA) | 0.230 to 0.264 | 0.214 to 0.251 |
+| Largest fine DNL, range over samples (fine steps) | -0.048 to +0.044 | -0.055 to +0.050 |
+| Fine rounding unit, range (uA) | 0.230 to 0.266 | 0.214 to 0.254 |
+| Test current, range (uA) | 1.15 to 1.31 | 1.07 to 1.25 |
+| Least unit saturation margin (V) | 0.490 | 0.279 |
 
-All 40 samples are monotonic in both parts. The spread of the coarse unit between samples comes mostly from the bias block's diode and moves every unit together, so it scales the steps but does not enter DNL or INL, which each sample takes against its own step. The fine unit stays within 1 % of a quarter of the coarse unit at ss_cold and within 1.3 % at tt in every sample. The largest coarse INL is the larger of its two signed extremes, which a major-carry error makes nearly equal, so its sign in the table means little.
+All 40 samples are monotonic in both parts. The spread of the coarse unit between samples comes mostly from the bias block's diode and moves every unit together, so it scales the steps but does not enter DNL or INL, which each sample takes against its own step. The fine unit stays within 1.1 % of a quarter of the coarse unit at ss_cold and within 1.2 % at tt in every sample. The largest coarse INL is the larger of its two signed extremes, which a major-carry error makes nearly equal, so its sign in the table means little.
+
+These samples are a different draw from those of the earlier `make blocks` run (schematic with wire estimates, 8 uA DAC reference). The DAC's own devices did not change, but the bias block's new devices (sixteen diode units in place of eight, and the start-up pull-down) change what every seed draws. That run gave a coarse unit sigma of 0.039 uA at tt and 0.042 uA at ss_cold, and widest coarse steps of 2.66 and 2.59 uA. The lower sigma is expected from twice as many diode units in the bias block. The narrower DNL range is the draw alone.
 
 ## Fine span against the coarse residual
 
@@ -139,32 +141,34 @@ Over the 20 samples (`make blocks`, schematic, summary of the `dac` samples):
 
 | Figure | tt | ss_cold |
 |--------|----|---------|
-| Residual range of the coarse search (uA) | -1.706 to +1.033 | -1.698 to +0.983 |
-| Fine span, lowest upper end (uA) | +1.804 | +1.676 |
-| Fine span, highest lower end (uA) | -1.357 | -1.260 |
-| Least margin upwards (uA) | 0.173 | 0.059 |
-| Least margin downwards (uA) | 0.439 | 0.404 |
-| Least reach upwards, with the fine rounding (uA) | 0.413 | 0.284 |
-| Least reach downwards, with the fine rounding (uA) | 0.669 | 0.616 |
+| Residual range of the coarse search (uA) | -1.406 to +1.029 | -1.381 to +0.980 |
+| Fine span, lowest upper end (uA) | +1.840 | +1.715 |
+| Fine span, highest lower end (uA) | -1.374 | -1.279 |
+| Least margin upwards (uA) | 0.467 | 0.369 |
+| Least margin downwards (uA) | 0.448 | 0.412 |
+| Least reach upwards, with the fine rounding (uA) | 0.699 | 0.586 |
+| Least reach downwards, with the fine rounding (uA) | 0.682 | 0.631 |
 
-The span covers the residual in every sample at both corners. The tight side is upwards at ss_cold, in the sample whose widest coarse step is 2.59 uA (coarse DNL +0.48), where the span's end lies 0.059 uA past the residual and the fine search's rounding adds another 0.23 uA. A coarse step wider by a further 0.06 uA (about 0.03 steps of DNL) would take the span's end inside the residual, and the fine search would then still land within its own rounding bound for another 0.23 uA.
+The span covers the residual in every sample at both corners. The tight side is upwards at ss_cold, in sample 11, whose widest coarse step is 2.28 uA (coarse DNL +0.30). There the span's end lies 0.369 uA past the residual and the fine search's rounding adds another 0.22 uA. At tt the two sides are within 0.02 uA of each other.
+
+The margin is wider than in the earlier `make blocks` run because of the new draw, not because the DAC changed. That run had a sample at ss_cold whose widest step was 2.59 uA (coarse DNL +0.48), where the span's end lay only 0.059 uA past the residual and the fine search's rounding added another 0.23 uA. A step that wide can still occur, and it would leave about as little margin.
 
 ## Noise
 
-At the zero trim the noise current of `iout_sig` is 44.5 nA rms at tt and 42.4 nA at ss_cold (2.5 kHz to 250 MHz). That of `iout_sig - iout_rep` is lower, 38.7 nA at tt and 34.6 nA at ss_cold, because the noise of `vbp` moves both outputs together and cancels in the difference. Over the corners the differential figure lies between 34.6 nA (ss_cold) and 43.6 nA (ff_hot), and over the 20 samples at each corner it stays within 1 nA of the nominal figure. The figures are those of the whole DAC, with the fine, rounding and test units in place.
+At the zero trim the noise current of `iout_sig` is 42.5 nA rms at tt and 40.1 nA at ss_cold (2.5 kHz to 250 MHz). That of `iout_sig - iout_rep` is lower, 38.7 nA at tt and 34.7 nA at ss_cold, because the noise of `vbp` moves both outputs together and cancels in the difference. The `iout_sig` figure fell by about 2 nA when the bias block's DAC reference was doubled, which lowers the noise on `vbp`, and the differential figure moved by no more than 0.1 nA. Over the corners the differential figure lies between 34.7 nA (ss_cold) and 43.5 nA (ff_hot), and over the 20 samples at each corner it stays within 1 nA of the nominal figure. The figures are those of the whole DAC, with the fine, rounding and test units in place.
 
 ## Residual after trim and the stretch row
 
 The specification's stretch row asks for at most 5 mV of output offset after trim, worst of 20 mismatch samples at tt and at ss_cold. With the fine trim the residual before noise has two parts.
 
-- The fine rounding bound. The fine search stops with a residual between the fine rounding unit's current less a fine step and the fine rounding unit's current, so within about one fine unit either way, and the residual at the output is that times the transimpedance. With the DC transimpedance of the `transfer` bench (run D of the datasheet, extracted core, 3.713 kohm at tt and 5.143 kohm at ss_cold), one coarse unit is 3.6 mV at tt and 4.7 mV at ss_cold with nominal devices, and 4.3 to 5.2 mV over the samples at ss_cold. One fine unit is a quarter of that, 0.90 mV at tt and 1.17 mV at ss_cold with nominal devices. Over the 20 samples the fine rounding unit reaches 0.268 uA at tt and 0.256 uA at ss_cold, which puts the bound at 1.00 mV and 1.32 mV. The fine DNL of at most 0.05 fine steps moves it by less than that spread.
-- The comparator's offset, which adds in full because the comparator reads the front end's outputs. Its worst of 40 samples is -1.95 mV at tt and -1.84 mV at ss_cold (comparator note).
+- The fine rounding bound. The fine search stops with a residual between the fine rounding unit's current less a fine step and the fine rounding unit's current, so within about one fine unit either way, and the residual at the output is that times the transimpedance. With the DC transimpedance of the `transfer` bench (run D of the datasheet, extracted core, 3.713 kohm at tt and 5.143 kohm at ss_cold), one coarse unit is 3.6 mV at tt and 4.7 mV at ss_cold with nominal devices, and 4.4 to 5.1 mV over the samples at ss_cold. One fine unit is a quarter of that, 0.90 mV at tt and 1.17 mV at ss_cold with nominal devices. Over the 20 samples the fine rounding unit reaches 0.266 uA at tt and 0.254 uA at ss_cold, which puts the bound at 0.99 mV and 1.31 mV. The fine DNL of at most 0.055 fine steps moves it by less than that spread.
+- The comparator's offset, which adds in full because the comparator reads the front end's outputs. Its worst of 40 samples is +1.62 mV at tt and +1.45 mV at ss_cold (comparator note).
 
 | Part | tt | ss_cold |
 |------|----|---------|
-| Fine rounding bound, worst of 20 samples | 1.00 mV | 1.32 mV |
-| Comparator offset, worst of 40 samples | 1.95 mV | 1.84 mV |
-| Sum | 2.95 mV | 3.16 mV |
+| Fine rounding bound, worst of 20 samples | 0.99 mV | 1.31 mV |
+| Comparator offset, worst of 40 samples | 1.62 mV | 1.45 mV |
+| Sum | 2.61 mV | 2.76 mV |
 | Stretch row | 5 mV | 5 mV |
 
 The two parts come from separate block testbenches, so the sum is a bound built from each part's worst sample, not a figure of the whole circuit. Noise is not in it, because ngspice devices are silent in transient. The whole-circuit figure comes from `signoff run signoff/runeye.toml` (extracted core, other blocks schematic), with the FSM searching both codes: the worst of 20 samples is 1.90 mV at tt and 1.65 mV at ss_cold, so the stretch row is met at both corners. Its worst sample at tt (sample 15) keeps the zero trim's coarse code and moves the fine code from 3 to 2. Its untrimmed offset is 0.15 mV, within half a fine step of zero, so a comparator without offset would have kept fine code 3. The comparator's own offset in that sample moved the search one fine step away.
@@ -223,7 +227,7 @@ The `dac` bench (`benches/dac_cap.sp`, with `benches/post_dac_cap.py`) sets mid-
 
 The extracted column comes from `signoff run signoff/dac.toml`, and the schematic one from `signoff sim signoff/dac.toml dac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`. The row asks for at most 50 fF at every corner. The 20 to 35 fF given in the architecture note (Runeye front end: architecture, section "The rest of the front end drawn") held the schematic's old wire estimates, and the schematic now has none. The figure moves with the corner mostly through `sum5`: the bit 5 switch sits nearest to saturation at ss_cold and hides most of the node there, and passes the most of it at ff_hot.
 
-The same sign-off run ends in SIGNOFF PASS. It gives an area of 2739.8 um2 (`dac.area_um2`, 65.25 by 41.99 um with the implants) and 630.4 fF of extracted wiring capacitance (`dac.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 193 devices and 17 ports. The planted fault `dac_unit_on_wrong_bit` (one unit of the top left bit 5 pair on `sum4`) is caught by LVS, which finds bit 4 at W = 17 um and bit 5 at W = 31 um. The run takes about 25 s of CPU time. Density rules do not apply to the block, which is not a finished tile, and signoff runs no antenna check.
+The same sign-off run ends in SIGNOFF PASS. It gives an area of 2739.8 um2 (`dac.area_um2`, 65.25 by 41.99 um with the implants) and 630.4 fF of extracted wiring capacitance (`dac.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 193 devices and 17 ports. The planted fault `dac_unit_on_wrong_bit` (one unit of the top left bit 5 pair on `sum4`) is caught by LVS, which finds bit 4 at W = 17 um and bit 5 at W = 31 um. The run takes about 25 s of CPU time. Density rules do not apply to the block, which is not a finished tile. signoff runs no antenna check on a drawn block, so `make antenna` runs Magic's check with the kit's antenna rules in its place (listed in `signoff/pending`), and it finds no violation here.
 
 ### Wiring capacitance
 

@@ -27,20 +27,24 @@ Every figure below names its run by one of the keys in this table.
 |---|---|---|
 | S | `signoff run signoff/runeye.toml` | `build/signoff/runeye` |
 | C | `signoff run signoff/rgc_core.toml` | `build/signoff/rgc_core` |
+| G | `signoff run signoff/gain_stage.toml` | `build/signoff/gain_stage` |
+| K | `signoff run signoff/comparator.toml` | `build/signoff/comparator` |
+| T | `signoff run signoff/dac.toml` | `build/signoff/dac` |
+| B | `signoff run signoff/bias.toml` | `build/signoff/bias` |
 | D | `signoff sim benches/datasheet.toml transfer density --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet/sim` | `build/datasheet/sim` |
 | A | `python3 doc/device_area.py` | printed |
 | P | `make model-prbs` | `build/model/prbs_ss_cold.txt`, `build/model/prbs_ff_hot.txt` |
 
 The source of a figure is one of the following:
 
-- extracted: the RGC core simulated as extracted from its layout (capacitance only), and the gain stage, DAC, comparator and bias block as schematics with estimated wire loads. signoff reports such a row as "met on the schematic", because part of the circuit is schematic.
-- layout: the drawn core alone (area, DRC and LVS).
+- extracted: the five blocks of the front end (RGC core, gain stage, DAC, comparator and bias block) simulated as extracted from their layouts (capacitance only), with the analog top's estimated wire loads between them, and the receiver's blocks as schematics with estimated wire loads. signoff reports such a row as "met on the schematic", because the receiver is schematic.
+- layout: a drawn block alone, extracted (its row, area, DRC and LVS).
 - schematic: device sizes read from the schematics in `cells/`.
 - model: the Verilog-A model of the signal path, fitted at each corner from that corner's extracted transistor runs (model note).
 - RTL: the calibration FSM's SystemVerilog in Icarus.
 - flow: the FSM placed and routed by the stock OpenROAD flow on sky130hd and timed by it at its slow and fast Liberty corners.
 
-The benches drive `in_sig` through the photodiode model (current source, 0.5 pF returned to `pd_return`, 20 ohm) and load `data` and `los` with 20 fF each. The receiver is the front end's load, so the supply current counts both. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low). The receiver's blocks are schematics with estimated wire loads, like every block but the core.
+The benches drive `in_sig` through the photodiode model (current source, 0.5 pF returned to `pd_return`, 20 ohm) and load `data` and `los` with 20 fF each. The receiver is the front end's load, so the supply current counts both. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.65 V, -40 and 125 C, resistors and capacitors high), and ff_cold and ff_hot (ff, 1.95 V, -40 and 125 C, resistors and capacitors low). The receiver's blocks are schematics with estimated wire loads, and the analog top, which is not drawn, keeps its estimated wire loads between the blocks.
 
 `make datasheet` runs D and redraws every plot in this note from S and D. It needs the output of `make signoff`.
 
@@ -130,6 +134,11 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `la_trim_range` | Limiting amplifier trim code, 20 samples | 1 to 14 | 3 to 15 | 1 to 15 | n/a | n/a | n/a | extracted | S |
 | `los_trim_range` | Loss-of-signal trim code, 20 samples | 1 to 14 | 2 to 8 | 3 to 10 | n/a | n/a | n/a | extracted | S |
 | `squelch_until_done` | Stretches from reset release to `done` with `los` not high or `data` not low (a row of the project's own) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
+| `core_bandwidth` | -3 dB bandwidth of the drawn RGC core alone (MHz) | at least 250 | 559.9 | 492.7 | 460.9 | 635.9 | 591.4 | layout | C |
+| `stage_bandwidth` | -3 dB bandwidth of the drawn gain stage alone, driven as the RGC drives it (MHz) | at least 450 | 611.7 | 549.3 | 510.7 | 732.6 | 662.0 | layout | G |
+| `comparator_offset` | Switching point of the drawn comparator, nominal devices (mV) | -0.5 to 0.5 | +0.004 | -0.004 | -0.004 | +0.004 | +0.004 | layout | K |
+| `dac_output_capacitance` | Capacitance that the drawn DAC adds to `in_sig` at mid-code (fF) | at most 50 | 36.6 | 21.6 | 37.2 | 37.7 | 46.6 | layout | T |
+| `bias_settling` | Settling of `vbn`, `vbs` and `vbp` to 1 % after the supply ramp (ns) | at most 400 | 278.0 | 347.0 | 359.0 | 206.5 | 237.2 | layout | B |
 
 Every row with a value is met, the stretch rows too, except `la_trim_range`: the limiting amplifier's trim ends at 15, the top of its range, in 8 of the 40 samples, which `signoff/pending` lists (limiting amplifier note). The DAC note sets out what the trimmed residual is made of: the fine search's rounding and the comparator's offset. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
 
@@ -189,23 +198,29 @@ The input node itself holds up to far larger currents. `in_sig` moves by at most
 
 ## Area
 
-The RGC core is drawn, and its area is 2684.5 um2 (31.7 x 84.6 um, `rgc_core.area_um2`, C, layout). The other blocks, the receiver's among them, are not drawn yet. For them we give the device area, the sum of W x L of every transistor, `res_high_po` resistor body and MIM capacitor in their schematics (A, schematic). It leaves out wiring, spacing, wells, guard rings and resistor heads, so it is a lower bound. The drawn core is 4.8 times its own device area of 563.1 um2.
+The five blocks of the front end are drawn. Their areas are signoff's `NAME.area_um2` for each block alone, with the implants, from the runs C, G, K, T and B. The device area beside them is the sum of W x L of every transistor, `res_high_po` resistor body and MIM capacitor in the schematic (A, schematic), which leaves out wiring, spacing, wells, guard rings and resistor heads.
 
-| Block | Transistors (count, um2) | Resistors (count, um2) | MIM capacitors (count, um2) | Area (um2) | Source |
+| Block | Drawn area (um2) | Size (um) | Device area (um2) | Drawn over device area | Source |
 |---|---|---|---|---|---|
-| `rgc_core` | 6, 98.0 | 16, 224.9 | 1, 240.2 | 2684.5 (layout) | C |
-| `gain_stage` | 7, 346.0 | 2, 29.2 | 0 | 375.2 | A |
-| `dac` | 193, 520.5 | 0 | 0 | 520.5 | A |
-| `comparator` | 47, 388.6 | 8, 225.6 | 0 | 614.2 | A |
-| `bias` | 33, 160.2 | 11, 189.4 | 3, 300.0 | 649.6 | A |
-| Front end, at least | | | | 4844.0 | C and A |
+| `rgc_core` | 2684.5 | 31.7 x 84.6 | 563.1 | 4.8 | C, layout |
+| `gain_stage` | 1763.6 | 28.2 x 62.7 | 411.7 | 4.3 | G, layout |
+| `dac` | 2739.8 | 65.3 x 42.0 | 520.5 | 5.3 | T, layout |
+| `comparator` | 2601.8 | 29.3 x 89.0 | 614.2 | 4.2 | K, layout |
+| `bias` | 2927.7 | 75.7 x 38.7 | 821.2 | 3.6 | B, layout |
+| Front end, five blocks | 12717.4 | | 2930.7 | 4.3 | layout |
+
+The blocks are placed apart, so the sum leaves out the analog top's wiring between them. The receiver's blocks are not drawn yet, and for them only the device area is given, a lower bound (A, schematic).
+
+| Block | Transistors (count, um2) | Resistors (count, um2) | MIM capacitors (count, um2) | Device area (um2) | Source |
+|---|---|---|---|---|---|
 | `threshold` | 6, 16.4 | 2, 265.0 | 2, 1590.5 | 1871.8 | A |
 | `la_input` | 61, 237.6 | 2, 21.1 | 1, 25.0 | 283.8 | A |
 | `la_stage`, two of them | 6, 100.8 | 4, 115.6 | 0 | 216.4 | A |
 | `to_cmos` | 23, 24.8 | 0 | 0 | 24.8 | A |
 | `los_detector` | 99, 909.8 | 30, 1064.0 | 0 | 1973.8 | A |
 | Receiver, at least | | | | 4370.6 | A |
-| Front end and receiver, at least | | | | 9214.6 | C and A |
+
+The front end as drawn and the receiver's device area come to at least 17088.0 um2 without the FSM.
 
 The calibration FSM is standard cells. The flow places it with 2997.9 um2 of cell area in a 100 x 100 um die (`finish__design__instance__area` and `finish__design__die__area` in the flow's own report of run S, which the `flow` bench prints as `cell_area_um2` and `die_area_um2`). The die is sized for the stock power grid and is not a floorplan of the chip.
 

@@ -77,7 +77,7 @@ The `stage` bench (`benches/stage.sp`) drives the stage as the RGC does. Each in
 
 The extracted column comes from `signoff run signoff/gain_stage.toml`, and the schematic one from `signoff sim signoff/gain_stage.toml stage --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`. The row asks for at least 450 MHz at every corner. The plan's 585 to 830 MHz was a schematic figure with a second `gain_stage` as the load, and the receiver loads the stage more.
 
-The same sign-off run ends in SIGNOFF PASS. It gives an area of 1763.6 um2 (`gain_stage.area_um2`, 28.15 by 62.65 um with the implants) and 194.4 fF of extracted wiring capacitance (`gain_stage.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 11 devices and 7 ports. It takes about 12 s of CPU time. Density rules do not apply to the block, which is not a finished tile, and signoff runs no antenna check.
+The same sign-off run ends in SIGNOFF PASS. It gives an area of 1763.6 um2 (`gain_stage.area_um2`, 28.15 by 62.65 um with the implants) and 194.4 fF of extracted wiring capacitance (`gain_stage.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 11 devices and 7 ports. It takes about 12 s of CPU time. Density rules do not apply to the block, which is not a finished tile. signoff runs no antenna check on a drawn block, so `make antenna` runs Magic's check with the kit's antenna rules in its place (listed in `signoff/pending`), and it finds no violation here.
 
 ### Wiring capacitance
 

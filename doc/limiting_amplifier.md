@@ -73,20 +73,20 @@ From `signoff sim benches/blocks/blocks.toml limiting --corner C`, schematic, no
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Needed |
 |--------|----|---------|--------|---------|--------|--------|
-| `la_input` gain | 2.80 | 3.44 | 2.72 | 2.66 | 2.08 | about 3 |
+| `la_input` gain | 2.79 | 3.43 | 2.71 | 2.65 | 2.07 | about 3 |
 | `la_stage` gain, first / second | 3.84 / 3.83 | 4.72 / 4.72 | 4.01 / 4.01 | 3.88 / 3.85 | 2.89 / 2.87 | about 4 |
-| Gain to the last `la_stage` (dB) | 32.2 | 37.6 | 32.8 | 32.0 | 24.7 | |
+| Gain to the last `la_stage` (dB) | 32.2 | 37.6 | 32.7 | 31.9 | 24.7 | |
 | `to_cmos_gain_db` | 50.5 | 40.5 | 50.8 | 53.4 | 55.8 | |
 | `chain_gain_db`, lower bound | 82.9 | 78.3 | 83.7 | 85.5 | 80.6 | at least 54 at tt, 46 at every corner |
 | `decision` at -5 / +5 mV (V) | 0.00 / 1.80 | 0.00 / 1.65 | 0.00 / 1.65 | 0.00 / 1.95 | 0.00 / 1.95 | rail to rail |
-| `bw_mhz` | 640 | 545 | 509 | 798 | 776 | at least 350 at tt, 250 at every corner |
+| `bw_mhz` | 641 | 546 | 510 | 799 | 778 | at least 350 at tt, 250 at every corner |
 | `trim_step_mv` | 0.96 | 0.78 | 1.16 | 0.86 | 1.26 | about 1 at tt |
 | Smallest and largest step (mV) | 0.91, 1.00 | 0.72, 0.80 | 1.10, 1.20 | 0.81, 0.88 | 1.21, 1.29 | |
 | Range, code 15 to code 0 (mV) | -6.65 to +7.79 | -5.37 to +6.27 | -7.99 to +9.37 | -5.89 to +6.95 | -8.32 to +10.60 | about +/-8 at tt |
 | `offset_code8_mv` | 0.09 | 0.09 | 0.17 | 0.12 | 0.52 | |
 | `round_step_mv` | 0.57 | 0.49 | 0.55 | 0.50 | 0.62 | half a step |
 | `delay_ns`, 300 Mb/s +/-5 mV | 0.83 | 0.88 | 1.02 | 0.67 | 0.85 | |
-| `duty_distortion_ps` | -18 | -62 | -2 | -21 | +99 | |
+| `duty_distortion_ps` | -17 | -61 | -1 | -19 | +101 | |
 | `data_errors` | 0 | 0 | 0 | 0 | 0 | 0 |
 | `idd_ua` | 707 | 689 | 702 | 720 | 744 | receiver at most 1200 at tt |
 
@@ -94,7 +94,7 @@ The duty distortion at ff_hot comes from the 0.52 mV left at code 8, which the s
 
 ### Mismatch
 
-Ten fixed-seed samples at tt (`signoff sim benches/blocks/blocks.toml limiting --corner tt --samples 10`, schematic) put the switching point at code 8 between -6.96 and +3.53 mV, with a sigma of 3.46 mV. The chain under test and the copy for the ramps draw their mismatch separately, and the search on the chain under test ended on codes 2 to 15, once on the end of the range. Every sample passed the square wave with no missed edge, with duty distortion between -119 and +31 ps.
+Ten fixed-seed samples at tt (`signoff sim benches/blocks/blocks.toml limiting --corner tt --samples 10`, schematic, run before the bias block's DAC reference was doubled and not repeated since) put the switching point at code 8 between -6.96 and +3.53 mV, with a sigma of 3.46 mV. The chain under test and the copy for the ramps draw their mismatch separately, and the search on the chain under test ended on codes 2 to 15, once on the end of the range. Every sample passed the square wave with no missed edge, with duty distortion between -119 and +31 ps.
 
 The trim range of about +/-7 mV at tt covers only 2 sigma, so the row that keeps `la_trim` within codes 1 to 14 over the mismatch samples will fail. Most of the sigma comes from the two pairs of `la_input`, whose device is fixed by the front end (design failure note "Limiting amplifier offset exceeds the trim range").
 

@@ -63,7 +63,7 @@ Code 0 sits two steps below zero, so the range covers a negative total of residu
 - `vbn` and `vbp` come from the `bias` block with its 20 uA reference. The detector has a supply source of its own.
 - `thp` and `thn` are ideal sources at the corner's `vcm`, each through 1 kohm.
 - The trim bits and `done` come through `sky130_fd_sc_hd__buf_2` cells. `los_raw` drives a `sky130_fd_sc_hd__buf_1`, and `los` has 20 fF.
-- Reference per code: with `done` low, the trim bits count through the 16 codes, 4.4 us each, and the input runs a triangle from -6 to +18 mV and back at 12 mV/us. The reference is the mean of the input at the falling and the rising edge of `los_raw`, which cancels the delay. Half their difference (`sweep_lag_mv`, about 0.5 mV) is the delay times the ramp rate. The simulator's 10 ns step limits the resolution to about 0.06 mV.
+- Reference per code: with `done` low, the trim bits count through the 16 codes, 4.4 us each, and the input runs a triangle from -6 to +18 mV and back at 12 mV/us. The reference is the mean of the input at the falling and the rising edge of `los_raw`, which cancels the delay. Half their difference (`sweep_lag_mv`, 0.18 to 0.24 mV over the corners) is the delay times the ramp rate. The simulator's 10 ns step limits the resolution to about 0.06 mV.
 - Hysteresis: with code 8, `done` rises 0.5 us after the start with the input below the reference, and then the input ramps at 1 mV/us up through the clear level and back down through the set level. `hysteresis_ratio` is clear over set. The set level agrees with the code-8 reference of the sweep within 0.11 mV, which bounds the ramp's error.
 - Response: with code 8 and `done` low, a 5 mV step centred on the reference in both directions (`response_ns`, the slower) and a 1 mV step centred on it (`response_1mv_ns`), from the input step to `los_raw` at half the supply.
 - Supply current is averaged over 35 to 45 ns windows with `los_raw` high and low. The larger is `idd_ua`.
@@ -81,17 +81,17 @@ Nominal devices, schematic, from `signoff sim benches/blocks/blocks.toml los_det
 |--------|----|---------|--------|---------|--------|
 | Reference, code 0 (mV) | -1.98 | -2.10 | -2.40 | -1.62 | -1.74 |
 | Reference, code 8 (mV) | 6.06 | 6.36 | 7.20 | 4.86 | 5.52 |
-| Reference, code 15 (mV) | 13.14 | 13.74 | 15.60 | 10.58 | 11.89 |
+| Reference, code 15 (mV) | 13.14 | 13.74 | 15.60 | 10.58 | 11.94 |
 | Step, fitted (mV) | 1.01 | 1.06 | 1.20 | 0.81 | 0.91 |
-| Step, least and greatest (mV) | 0.96, 1.08 | 1.00, 1.10 | 1.20, 1.20 | 0.76, 0.86 | 0.84, 0.96 |
-| Clear level, code 8 (mV) | 8.29 | 8.72 | 9.88 | 6.67 | 7.55 |
-| Set level, code 8 (mV) | 6.06 | 6.36 | 7.20 | 4.89 | 5.51 |
-| Clear over set | 1.369 | 1.371 | 1.371 | 1.366 | 1.370 |
-| Hysteresis (dB) | 2.73 | 2.74 | 2.74 | 2.71 | 2.73 |
+| Step, least and greatest (mV) | 0.96, 1.08 | 1.02, 1.08 | 1.20, 1.20 | 0.76, 0.86 | 0.84, 0.96 |
+| Clear level, code 8 (mV) | 8.29 | 8.72 | 9.86 | 6.67 | 7.55 |
+| Set level, code 8 (mV) | 6.06 | 6.36 | 7.20 | 4.90 | 5.51 |
+| Clear over set | 1.368 | 1.371 | 1.369 | 1.363 | 1.369 |
+| Hysteresis (dB) | 2.72 | 2.74 | 2.73 | 2.69 | 2.73 |
 | Response, 5 mV step (ns) | 11.8 | 11.9 | 14.7 | 9.9 | 12.4 |
-| Response, 1 mV step (ns) | 15.0 | 14.9 | 18.4 | 12.9 | 13.3 |
+| Response, 1 mV step (ns) | 15.0 | 14.9 | 18.4 | 13.0 | 13.3 |
 | Trim step 8 to 4 (ns) | 10.0 | 10.8 | 11.9 | 8.8 | 10.0 |
-| Trim step 8 to 6 (ns) | 13.7 | 14.8 | 15.8 | 12.8 | 13.8 |
+| Trim step 8 to 6 (ns) | 13.7 | 14.8 | 15.8 | 12.9 | 13.8 |
 | Trim step 4 to 8 (ns) | 8.4 | 9.8 | 9.9 | 7.2 | 7.6 |
 | Trim step 4 to 6 (ns) | 11.8 | 13.5 | 13.4 | 10.5 | 10.6 |
 | Least overdrive after a trim step (mV) | 1.23 | 1.35 | 1.65 | 0.87 | 1.05 |
@@ -99,7 +99,7 @@ Nominal devices, schematic, from `signoff sim benches/blocks/blocks.toml los_det
 | Supply current, `los_raw` low (uA) | 157.1 | 151.0 | 155.0 | 159.4 | 163.8 |
 | Input capacitance per side (fF) | 423 | 450 | 414 | 432 | 387 |
 
-The reference rises monotonically at every corner, and `los` was high throughout while `done` was low and followed `los_raw` after `done`. The 1.20 mV steps at ss_hot are the sweep's resolution (0.12 mV) on a step near 1.2 mV. At ff_cold two codes give only 0.87 mV of overdrive after the 8 to 6 step, and `los_raw` still settles in 12.8 ns. The step follows the front end's transimpedance over corners (both scale with the sheet resistance), so the test level falls on similar codes.
+The reference rises monotonically at every corner, and `los` was high throughout while `done` was low and followed `los_raw` after `done`. The 1.20 mV steps at ss_hot are the sweep's resolution (0.12 mV) on a step near 1.2 mV. At ff_cold two codes give only 0.87 mV of overdrive after the 8 to 6 step, and `los_raw` still settles in 12.9 ns. The step follows the front end's transimpedance over corners (both scale with the sheet resistance), so the test level falls on similar codes.
 
 In the analog top (`signoff sim signoff/runeye.toml los --corner C`, schematic) the set level is 1.01 uA at ss_cold and 1.06 uA at tt, the clear level 1.45 uA and 1.53 uA, and the hysteresis 3.19 dB and 3.13 dB.
 
@@ -110,7 +110,7 @@ Operating points at tt, with `los_raw` low (same block run):
 | `mid` | 0.939 V (0.971 V at ss_cold, 0.813 V at ff_cold) |
 | `refp - refn`, code 8 | 4.98 mV |
 | Signal pair tail | 0.509 V (0.265 V at ss_cold) |
-| Reference pair tail | 0.415 V (0.289 V at ff_cold) |
+| Reference pair tail | 0.416 V (0.289 V at ff_cold) |
 | First-stage outputs, common mode | 1.302 V |
 | Second-stage outputs, common mode | 1.290 V |
 | Third-stage tail | 0.663 V |
@@ -121,7 +121,7 @@ The switching point at code 8 is about 1 mV above `refp - refn`, because the wid
 
 ## Offset
 
-The comparator's own offset adds to the reference and is trimmed, but the clear level moves by 0.375 times the offset. Over 10 fixed-seed samples at tt (`signoff sim benches/blocks/blocks.toml los_detector --corner tt --samples 10 -j 2`, schematic):
+The comparator's own offset adds to the reference and is trimmed, but the clear level moves by 0.375 times the offset. Over 10 fixed-seed samples at tt (`signoff sim benches/blocks/blocks.toml los_detector --corner tt --samples 10 -j 2`, schematic, run before the bias block's DAC reference was doubled and not repeated since):
 
 | Figure | Mean | Sigma | Least | Greatest |
 |--------|------|-------|-------|----------|

@@ -13,7 +13,7 @@ The core holds the signal RGC and its replica, drawn alike. Each side has a comm
 
 | Device | Size | Reason |
 |---|---|---|
-| M1 | nfet_01v8_lvt 40/0.15, 4 fingers | low Vgs at ss_cold, about 187 uA at tt |
+| M1 | nfet_01v8_lvt 40/0.15, 4 fingers | low Vgs at ss_cold, about 186 uA at tt |
 | MB | nfet_01v8_lvt 20/0.15, 2 fingers | booster, 137 uA at tt |
 | RB | 3 k, two 1.5 k segments in series (res_high_po 1.41/5.3) | with RSB sets the booster gain |
 | RSB | 750, two 1.5 k segments in parallel (1.41/5.3) | RB/RSB = 4 holds the booster gain between 1.5 and 1.8 |
@@ -23,7 +23,7 @@ The core holds the signal RGC and its replica, drawn alike. Each side has a comm
 
 Every resistor is `res_high_po` at one of the widths that the kit's layout generators draw, and is split into two equal segments so that the two sides interleave in the layout. RD and RSS are 2.85 um wide, because the mismatch of the poly heads of narrower segments set most of the untrimmed offset (design failure note on the resistor heads). RB and RSB, whose mismatch leaves the M1 current alone, are 1.41 um wide. The segment lengths keep the first cut's values within 0.2 %, by the kit model's nominal sheet and head resistance.
 
-The device currents come from the `core_op` bench of `make blocks` (schematic, zero trim, nominal devices), which prints them at every corner. M1 carries 178 to 194 uA and MS 208 to 226 uA over the corners, while MB falls from 254 uA at ff_hot to 54 uA at ss_cold, where the RB drop is smallest.
+The device currents come from the `core_op` bench of `make blocks` (schematic, zero trim, nominal devices), which prints them at every corner. M1 carries 178 to 193 uA and MS 208 to 226 uA over the corners, while MB falls from 254 uA at ff_hot to 54 uA at ss_cold, where the RB drop is smallest.
 
 ## Operating point
 
@@ -94,13 +94,13 @@ This costs the common centroid of the resistor pairs. A row of two segments a si
 
 ### Sign-off figures
 
-The `core` bench (`benches/core.sp`) holds the extracted core with the photodiode model, the bias block, the DAC at the zero trim (coarse 32, fine 3) with calibration off, and the gain stage loaded by a second gain stage on its own bias and supply. `pd_return` and the photodiode model's 0.5 pF both return to vdd. These neighbours are schematics, with the analog top's estimated wire loads between the blocks. The comparator is not in this bench. From `signoff run signoff/rgc_core.toml` (extracted core):
+The `core` bench (`benches/core.sp`) holds the extracted core with the photodiode model, the bias block, the DAC at the zero trim (coarse 32, fine 3) with calibration off, and the gain stage loaded by a second gain stage on its own bias and supply. `pd_return` and the photodiode model's 0.5 pF both return to vdd. These neighbours are schematics, without their own wire estimates since those blocks are drawn, and the bench keeps the analog top's estimated wire loads between the blocks. The comparator is not in this bench. From `signoff run signoff/rgc_core.toml` (extracted core):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| `core.bw_mhz` (MHz) | 555.1 | 490.6 | 457.0 | 630.1 | 583.4 | at least 250 |
+| `core.bw_mhz` (MHz) | 559.9 | 492.7 | 460.9 | 635.9 | 591.4 | at least 250 |
 
-The same run ends in SIGNOFF PASS. It gives an area of 2684.5 um2 (`rgc_core.area_um2`, 31.70 by 84.56 um) and 211.4 fF of extracted wiring capacitance (`rgc_core.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 23 devices and 8 ports. The planted fault `m1_finger_on_signal_drain` is caught by LVS. The two shields add 1.6 um to the width and the `pd_return` tab 1.0 um to the height.
+The figures rose by 0.4 to 1.4 % when the neighbours lost their wire estimates. The same run ends in SIGNOFF PASS. It gives an area of 2684.5 um2 (`rgc_core.area_um2`, 31.70 by 84.56 um) and 211.4 fF of extracted wiring capacitance (`rgc_core.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 23 devices and 8 ports. The planted fault `m1_finger_on_signal_drain` is caught by LVS. The two shields add 1.6 um to the width and the `pd_return` tab 1.0 um to the height.
 
 `make layout-caps` sums the capacitors of signoff's extraction (`signoff extract signoff/rgc_core.toml rgc_core`, the same netlist as the run above) on each node of a twin pair, and prints what vdd and `pd_return` couple into each:
 
@@ -135,6 +135,6 @@ Both rejections grow in proportion to frequency, and the nominal figures are set
 
 ## Open points
 
-- Only the core is drawn. The gain stage, DAC, comparator and bias block are simulated as schematics with estimated wire loads.
+- The core's own bench holds its neighbours as schematics. The front end's benches simulate all five blocks extracted (the other four are described in their notes).
 - The MIM dummy is 15.5 by 15.5 um, which with the 22.0 fF of its extracted structure puts about 12 fF more on `in_rep` than the photodiode model puts on `in_sig` at tt. A slightly smaller dummy would balance tt, but no size balances the capacitor corners against a photodiode that does not follow them.
 - Mismatch enters through the `cal` bench's 20 samples at tt and ss_cold, each on the extracted core, where every finger and segment draws its own mismatch.
