@@ -15,16 +15,10 @@ VDD vdd 0 pwl(0 0 {t_ramp} {vdd})
 IREF vdd ibias pwl(0 0 {t_ramp} 20u)
 VDIG vdig 0 {vdd}
 
-* STEP GRID
-* The pulse's corners hold steps to 250 ps while the light is on, from just before
-* calibration is done; the calibration itself runs with 1 ns steps, as in the cal bench.
-VTICK tick 0 pulse(0 1 2.3u 250p 250p 0 500p)
-RTICK tick 0 1meg
-
 .control
 save v(vdd) v(outp) v(outn) v(done) v(in_sig) v(xdut.xcore.gate_sig) v(xdut.xlai.tail_sig) v(data) v(los)
 * Steps are capped between edges, and ngspice shortens them at every clock and data edge.
-tran 10p 3.23u 0 1n
+tran 10p 3.23u 0 250p
 let vdiff = v(outp) - v(outn)
 let rb_drop = v(vdd) - v(xdut.xcore.gate_sig)
 let out_cm = 0.5 * (v(outp) + v(outn))

@@ -15,15 +15,10 @@ VDD vdd 0 pwl(0 0 {t_ramp} {vdd})
 IREF vdd ibias pwl(0 0 {t_ramp} 20u)
 VDIG vdig 0 {vdd}
 
-* STEP GRID
-* The pulse's corners hold steps to 250 ps while the light is on, from just before
-* calibration is done; the calibration itself runs with 1 ns steps, as in the cal bench.
-VTICK tick 0 pulse(0 1 2.3u 250p 250p 0 500p 3240)
-RTICK tick 0 1meg
-
 .control
 save v(done) v(data) v(los)
-* Steps are capped between edges, and ngspice shortens them at every clock and data edge.
+* Steps are capped at 1 ns between edges, as in the cal bench, and ngspice shortens them at every
+* clock and data edge. data is judged only at its crossings, so it needs no finer grid.
 tran 10p 4.8u 0 1n
 wrdata sens.dat v(done) v(data) v(los)
 .endc
