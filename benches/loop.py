@@ -32,8 +32,8 @@ def open_core(netlist):
 
 
 def deck(side, netlist_path, header_path, core_open):
-    # rgc_core comes from signoff's netlist; its neighbours, which set the input and
-    # output loads of the loop, come from cells/ as they stay schematic.
+    # rgc_core comes from signoff's netlist; its neighbours, which only set the input and
+    # output loads of the loop, come from cells/ as schematics.
     other = "rep" if side == "sig" else "sig"
     return f"""RGC loop at the {side} M1 gate
 .include {header_path}

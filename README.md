@@ -33,48 +33,48 @@ The receiver's pins that reach the system:
 
 Every figure in the first table comes from one run of `signoff run signoff/runeye.toml` with the kit's models at five corners: tt (1.8 V, 27 C), ss at 1.65 V and -40 or 125 C with resistors and capacitors high, ff at 1.95 V and -40 or 125 C with them low. All five blocks of the front end (RGC core, gain stage, DAC, comparator and bias block) are simulated as extracted from their layouts (capacitance only). The analog top is not drawn, so its estimated wire loads between the blocks stay, and the receiver's blocks are schematics with estimated wire loads. signoff words such a run "met on the schematic" because part of it is schematic, and the tables say "front end extracted". The mismatch rows are 20 fixed-seed samples of the `cal` bench at tt and at ss_cold.
 
-| Row | Specification | tt | Worst | Where |
-|---|---|---|---|---|
-| Transimpedance at 1 MHz | at least 66 dBOhm | 71.4 | 68.1 | ff_hot |
-| -3 dB bandwidth | at least 250 MHz (stretch 300) | 505 | 414 | ss_hot |
-| Input noise to 250 MHz, from .noise | at most 200 nA | 122 | 151 | ff_hot |
-| RGC loop phase margin | at least 45 deg | 102 | 102 | tt |
-| PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.6 | 99.3 | ss_cold |
-| Calibration cycles | at most 64 | 43 | 43 | every corner |
-| Offset after trim, nominal devices | at most 15 mV | 0.03 | 0.03 | ss_cold |
-| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 1.91 | 1.91 | tt |
-| Offset before trim, 20 mismatch samples | reported | 12.0 | 16.0 | ss_cold |
-| Calibration lands on the nearest code, nominal devices (project row) | 0 fine steps | 0 | 0 | every corner |
-| Supply current after calibration, front end and receiver | at most 8 mA at tt | 2.48 | | |
-| Model against transistors, -3 dB bandwidth | at most 10 % | 0.68 | 1.43 | ss_hot |
-| FSM logic bench failures | 0 | 0 | | RTL, Icarus |
-| FSM outputs unknown after reset | 0 | 0 | | RTL, Icarus |
-| FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.24 | | flow |
-| FSM hold slack, routed, slow and fast corners | at least 0 ns | 0.098 | | flow |
-| FSM detailed-route violations | 0 | 0 | | flow |
+| Row | Specification | tt | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| Transimpedance at 1 MHz | at least 66 dBOhm | 71.4 | 68.1 | ff_hot | front end extracted |
+| -3 dB bandwidth | at least 250 MHz (stretch 300) | 482 | 398 | ss_hot | front end extracted |
+| Input noise to 250 MHz, from .noise | at most 200 nA | 122 | 151 | ff_hot | front end extracted |
+| RGC loop phase margin | at least 45 deg | 101 | 101 | tt | front end extracted |
+| PRBS7 eye, 300 Mb/s, 100 uA pp | at least 60 % | 99.5 | 99.2 | ss_cold | front end extracted |
+| Calibration cycles | at most 64 | 43 | 43 | every corner | front end extracted |
+| Offset after trim, nominal devices | at most 15 mV | 0.03 | 0.03 | ss_cold | front end extracted |
+| Offset after trim, 20 mismatch samples | at most 15 mV (stretch 5) | 2.75 | 2.75 | tt | front end extracted |
+| Offset before trim, 20 mismatch samples | reported | 11.1 | 14.4 | ss_cold | front end extracted |
+| Calibration lands on the nearest code, nominal devices (project row) | 0 fine steps | 0 | 0 | every corner | front end extracted |
+| Supply current after calibration, front end and receiver | at most 8 mA at tt | 2.48 |  |  | front end extracted |
+| Model against transistors, -3 dB bandwidth | at most 10 % | 0.76 | 0.89 | ss_cold | model against front end extracted |
+| FSM logic bench failures | 0 | 0 |  |  | RTL, Icarus |
+| FSM outputs unknown after reset | 0 | 0 |  |  | RTL, Icarus |
+| FSM setup slack, routed, slow and fast corners | at least 0 ns | 32.24 |  |  | flow |
+| FSM hold slack, routed, slow and fast corners | at least 0 ns | 0.098 |  |  | flow |
+| FSM detailed-route violations | 0 | 0 |  |  | flow |
 
 The receiver's rows come from the same run. `sens` wakes the receiver, lets the FSM calibrate it and then sends 5 uA pp PRBS7 at 300 Mb/s from `done` (2.34 us) for 470 bits, followed by dark. `los` calibrates and then ramps the mean photocurrent from 0 to 3 uA and back at 1.5 uA/us. Every receiver block is a schematic with estimated wire loads, and the front end is extracted.
 
-| Row | Specification | tt | Worst | Where |
-|---|---|---|---|---|
-| Bit errors at 5 uA pp, bits counted from 3.2 us | 0 | 0 of 212 | 0 | every corner |
-| Bit errors at 100 uA pp, from 100 ns after `los` clears | 0 | 0 of 209 | 0 | every corner |
-| Data edge jitter at 5 uA pp, peak to peak | at most 0.3 UI | 0.045 | 0.060 | ss_cold |
-| Wake to the first of an unbroken run of correct bits | at most 3.2 us | 2.58 | 2.63 | ss_hot |
-| `los` set level, mean photocurrent | at least 0.5 uA | 1.06 | 1.01 | ss_cold |
-| `los` clear level, mean photocurrent | at most 2.0 uA | 1.53 | 1.57 | ss_hot |
-| `los` hysteresis | at least 1 dB | 3.13 | 3.01 | ff_hot |
-| `los` response to 5 uA pp light on and off | at most 0.85 us | 0.24 | 0.29 | ss_hot |
-| `los` high and `data` low in the dark after calibration | set | set | set | every corner and all 40 samples |
-| `la_trim` after calibration, 20 mismatch samples | 1 to 14 | 3 to 15 | 1 to 15 | not met: 15 in 8 of 40 samples |
-| `los_trim` after calibration, 20 mismatch samples | 1 to 14 | 2 to 8 | 3 to 10 | ss_cold |
-| `los` high and `data` low from reset release to `done` (project row) | 0 breaks | 0 | 0 | every corner |
+| Row | Specification | tt | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| Bit errors at 5 uA pp, bits counted from 3.2 us | 0 | 0 of 212 | 0 | every corner | front end extracted |
+| Bit errors at 100 uA pp, from 100 ns after `los` clears | 0 | 0 of 209 | 0 | every corner | front end extracted |
+| Data edge jitter at 5 uA pp, peak to peak | at most 0.3 UI | 0.045 | 0.062 | ff_hot | front end extracted |
+| Wake to the first of an unbroken run of correct bits | at most 3.2 us | 2.58 | 2.63 | ss_hot | front end extracted |
+| `los` set level, mean photocurrent | at least 0.5 uA | 1.06 | 1.02 | ss_cold | front end extracted |
+| `los` clear level, mean photocurrent | at most 2.0 uA | 1.53 | 1.58 | ss_hot | front end extracted |
+| `los` hysteresis | at least 1 dB | 3.13 | 3.00 | ff_hot | front end extracted |
+| `los` response to 5 uA pp light on and off | at most 0.85 us | 0.24 | 0.29 | ss_hot | front end extracted |
+| `los` high and `data` low in the dark after calibration | set | set | set | every corner and all 40 samples | front end extracted |
+| `la_trim` after calibration, 20 mismatch samples | 1 to 14 | 0 to 15 | 0 to 15 | ss_cold; not met, 4 of 40 samples at an end | front end extracted |
+| `los_trim` after calibration, 20 mismatch samples | 1 to 14 | 3 to 9 | 4 to 10 | ss_cold | front end extracted |
+| `los` high and `data` low from reset release to `done` (project row) | 0 breaks | 0 | 0 | every corner | front end extracted |
 
-The sensitivity that the transistors show at tt is the `sens` run itself: 5 uA pp, the specification's smallest signal, is decided without error over the 212 counted bits with 0.045 UI of edge jitter. The limiting amplifier's own offset is larger than the plan allowed for, and its 4-bit trim runs out of range in 8 of the 40 mismatch samples, all at the top end. That row is listed in `signoff/pending` with its figure (limiting amplifier note). The receiver's decisions with mismatch are not simulated with light.
+The sensitivity that the transistors show at tt is the `sens` run itself: 5 uA pp, the specification's smallest signal, is decided without error over the 212 counted bits with 0.045 UI of edge jitter. The limiting amplifier's own offset is larger than the plan allowed for, and its 4-bit trim runs out of range in 4 of the 40 mismatch samples, two at each end (the same two draws at tt and ss_cold). That row is listed in `signoff/pending` with its figure (limiting amplifier note). The receiver's decisions with mismatch are not simulated with light.
 
 The model row compares the Verilog-A model, fitted at each corner from that corner's transistor runs, with the same transistors (model note). The logic and flow rows are run once, since no corner bears on them, and the flow times the FSM at its own slow and fast Liberty corners with a 5 % derate (cal_fsm note). The datasheet (`doc/datasheet.md`) gives every figure at every corner, the sensitivity for a bit-error ratio of 1e-12, the compression point, the area and the main curves.
 
-The stretch offset row (5 mV) is met at both corners, at 1.90 mV (tt) and 1.65 mV (ss_cold) worst of 20 samples, with the fine search after the coarse one. The DAC note sets out what the residual is made of: the fine search's rounding, at most about one fine unit times the transimpedance (1.0 mV at tt, 1.3 mV at ss_cold), and the comparator's offset, whose sigma is 0.72 mV at tt and 0.67 mV at ss_cold (comparator note). The row `calibration_landing` is the project's own. With nominal devices the untrimmed offset, divided by the fine step that the fine search itself shows, names the code that the search must end on, and a wrong early decision, which leaves a whole coarse step that the 15 mV rows do not see, fails it. The eye's settled swing is 208 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
+The stretch offset row (5 mV) is met at both corners, at 2.75 mV (tt) and 1.85 mV (ss_cold) worst of 20 samples, with the fine search after the coarse one. The worst sample (tt sample 5) ends 1.6 fine steps of 1.71 mV from zero. At most about 1.0 mV of that is the fine rounding (below), and we take the rest, about 1.8 mV, to be the calibration comparator's own offset in that draw (2.4 sigma), since no other term of that size is left. The DAC note sets out what the residual is made of: the fine search's rounding, at most about one fine unit times the transimpedance (1.0 mV at tt, 1.3 mV at ss_cold), and the comparator's offset, whose sigma is 0.72 mV at tt and 0.67 mV at ss_cold (comparator note). The row `calibration_landing` is the project's own. With nominal devices the untrimmed offset, divided by the fine step that the fine search itself shows, names the code that the search must end on, and a wrong early decision, which leaves a whole coarse step that the 15 mV rows do not see, fails it. The eye's settled swing is 207 mV at tt against the 370 mV that the small-signal transimpedance would give: the gain stage limits at the full photocurrent. The eye is measured about its own mid level (see `runeye_meas/eye.py`).
 
 ![Eye at tt](doc/img/eye_tt.png)
 
@@ -113,7 +113,7 @@ signoff's DRC on a drawn block leaves antennas aside, so `make antenna`, which C
 | `fsm_settle_off_by_one`: the FSM's settle counter compared with 12 where 11 was meant | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
 | `fsm_fine_end_on_bit1`: the end of the search tested on fine bit 1 where bit 0 was meant, so the last fine bit is never decided | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
 | `fsm_trim_polarity`: the `la_trim` trial bit kept on a high `decision` and cleared on a low one, the reverse of the search's rule | `rtl/cal_fsm.sv` | `logic_bench` (runeye) |
-| `los_hysteresis_on_done`: the hysteresis select's `los_raw` input wired to `done`, so the detector has no hysteresis after calibration | `cells/los_detector.spice` | `los_hysteresis` (runeye, 0.81 dB at tt) |
+| `los_hysteresis_on_done`: the hysteresis select's `los_raw` input wired to `done`, so the detector has no hysteresis after calibration | `cells/los_detector.spice` | `los_hysteresis` (runeye, 0.31 dB at tt) |
 
 Each is a patch under `tests/faults/` that signoff's `faults` check applies to a copy of the project. `rd_drawn_at_sink_length` also moves the model's fitted figures: `make fault-model` fits the model on a copy with the fault, and the model note gives the transimpedance falling from 71.4 to 67.5 dBOhm and the pole pair moving from 645 to 753 MHz at tt.
 
@@ -130,7 +130,7 @@ make eye     # the whole front end calibrating and taking PRBS7 at tt, with buil
 make test    # the pytest suite: measurements with known answers and the FSM in d_cosim
 ```
 
-Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the five blocks of the front end (`make layout`, Magic from the kit's device generators, into `build/layout/`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests, the antenna check and `signoff run` on every configuration in `signoff/` (the front end's and one for each drawn block), prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at 95f0fbe on 8 cores it took 1071 s (18 minutes) and 87.6 CPU minutes, above the aim of 60 and within the limit of 180. Before the receiver the same CI had taken 904 s and 85.6 CPU minutes. With the receiver each `cal` run is a third longer (3.05 us in place of 2.45 us, with the receiver's devices), and the new benches take about 3 minutes a corner for `sens` (4.8 us, 470 bits at 300 Mb/s) and about 1.2 minutes a corner for `los` (6.5 us, which its planted fault runs again at every corner). Their transients are already short: `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
+Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the five blocks of the front end (`make layout`, Magic from the kit's device generators, into `build/layout/`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests, the antenna check and `signoff run` on every configuration in `signoff/` (the front end's and one for each drawn block), prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at ac740bb on this machine's 8 cores it took 1540 s (26 minutes) and 117.7 CPU minutes, above the aim of 60 and within the limit of 180 (the datasheet's `transfer` and `density` runs shared the machine for part of it, which lengthens the wall time more than the CPU minutes). With the receiver and only the core drawn the same CI had taken 1071 s and 87.6 CPU minutes. Simulating the four newly drawn blocks extracted made each run of the front end about half as long again: the extraction keeps the drawn fingers and the dummies as separate devices (527 transistors in the five blocks against 353 in their schematics) and adds about 1,100 wiring capacitors. Against that, `sens` now caps its steps at 1 ns between edges, as `cal` does, which made it about a third shorter and moved its jitter by at most 0.007 UI (design failure note on the step grid). The four block configurations and the antenna check add about 3 CPU minutes. The other transients are already short: `cal` starts at the wake and reads the untrimmed offset in the 300 ns after reset is asserted again, `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
 
 Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples and the limiting amplifier and loss-of-signal testbenches with nominal devices, `make crossings` and `make range` the crossing and trim-range runs, `make psrr` the supply rejection from `vdd` and `pd_return`, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
 

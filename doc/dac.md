@@ -161,7 +161,7 @@ At the zero trim the noise current of `iout_sig` is 42.5 nA rms at tt and 40.1 n
 
 The specification's stretch row asks for at most 5 mV of output offset after trim, worst of 20 mismatch samples at tt and at ss_cold. With the fine trim the residual before noise has two parts.
 
-- The fine rounding bound. The fine search stops with a residual between the fine rounding unit's current less a fine step and the fine rounding unit's current, so within about one fine unit either way, and the residual at the output is that times the transimpedance. With the DC transimpedance of the `transfer` bench (run D of the datasheet, extracted core, 3.713 kohm at tt and 5.143 kohm at ss_cold), one coarse unit is 3.6 mV at tt and 4.7 mV at ss_cold with nominal devices, and 4.4 to 5.1 mV over the samples at ss_cold. One fine unit is a quarter of that, 0.90 mV at tt and 1.17 mV at ss_cold with nominal devices. Over the 20 samples the fine rounding unit reaches 0.266 uA at tt and 0.254 uA at ss_cold, which puts the bound at 0.99 mV and 1.31 mV. The fine DNL of at most 0.055 fine steps moves it by less than that spread.
+- The fine rounding bound. The fine search stops with a residual between the fine rounding unit's current less a fine step and the fine rounding unit's current, so within about one fine unit either way, and the residual at the output is that times the transimpedance. With the DC transimpedance of the `transfer` bench (run D of the datasheet, all five front-end blocks extracted, 3.715 kohm at tt and 5.142 kohm at ss_cold), one coarse unit is 3.6 mV at tt and 4.7 mV at ss_cold with nominal devices, and 4.4 to 5.1 mV over the samples at ss_cold. One fine unit is a quarter of that, 0.90 mV at tt and 1.17 mV at ss_cold with nominal devices. Over the 20 samples the fine rounding unit reaches 0.266 uA at tt and 0.254 uA at ss_cold, which puts the bound at 0.99 mV and 1.31 mV. The fine DNL of at most 0.055 fine steps moves it by less than that spread.
 - The comparator's offset, which adds in full because the comparator reads the front end's outputs. Its worst of 40 samples is +1.62 mV at tt and +1.45 mV at ss_cold (comparator note).
 
 | Part | tt | ss_cold |
@@ -171,7 +171,7 @@ The specification's stretch row asks for at most 5 mV of output offset after tri
 | Sum | 2.61 mV | 2.76 mV |
 | Stretch row | 5 mV | 5 mV |
 
-The two parts come from separate block testbenches, so the sum is a bound built from each part's worst sample, not a figure of the whole circuit. Noise is not in it, because ngspice devices are silent in transient. The whole-circuit figure comes from `signoff run signoff/runeye.toml` (extracted core, other blocks schematic), with the FSM searching both codes: the worst of 20 samples is 1.90 mV at tt and 1.65 mV at ss_cold, so the stretch row is met at both corners. Its worst sample at tt (sample 15) keeps the zero trim's coarse code and moves the fine code from 3 to 2. Its untrimmed offset is 0.15 mV, within half a fine step of zero, so a comparator without offset would have kept fine code 3. The comparator's own offset in that sample moved the search one fine step away.
+The two parts come from separate block testbenches, so the sum is a bound built from each part's worst sample, not a figure of the whole circuit. Noise is not in it, because ngspice devices are silent in transient. The whole-circuit figure comes from `signoff run signoff/runeye.toml` (all five front-end blocks extracted, receiver schematic, in the clean-clone CI run recorded in the README), with the FSM searching both codes: the worst of 20 samples is 2.75 mV at tt and 1.85 mV at ss_cold, so the stretch row is met at both corners. The worst sample at tt (sample 5) starts from an untrimmed 11.06 mV and ends on coarse 33 and fine 4, 1.6 fine steps of 1.71 mV from zero. That is more than the 2.61 mV sum in the table, which is no contradiction: the sum takes the comparator's worst of its own 40 testbench draws, and the comparator in this sample is another draw. Taking off the rounding bound leaves about 1.8 mV for the comparator, 2.4 times its sigma of 0.72 mV. The earlier run with the core alone extracted had drawn other samples and gave 1.90 mV at tt.
 
 ## Layout
 

@@ -35,6 +35,8 @@ Every figure below names its run by one of the keys in this table.
 | A | `python3 doc/device_area.py` | printed |
 | P | `make model-prbs` | `build/model/prbs_ss_cold.txt`, `build/model/prbs_ff_hot.txt` |
 
+S and the block runs C, G, K, T and B are those of the clean-clone CI run at ac740bb recorded in the README. D was run on the same commit outside CI, and P and A as their notes say.
+
 The source of a figure is one of the following:
 
 - extracted: the five blocks of the front end (RGC core, gain stage, DAC, comparator and bias block) simulated as extracted from their layouts (capacitance only), with the analog top's estimated wire loads between them, and the receiver's blocks as schematics with estimated wire loads. signoff reports such a row as "met on the schematic", because the receiver is schematic.
@@ -55,7 +57,7 @@ The analog top `runeye` has these pins.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | `in_sig` | in | 0.66 to 0.73 V DC over the corners (`in_sig_v`, S, extracted) | Photodiode input, photocurrent flows into the pin |
-| `outp`, `outn` | out | common mode 0.88 to 1.34 V (`out_cm_v`, S, extracted), differential output limits at 175 to 252 mV (`out_limit_mv` and `out_limit_reverse_mv`, D, extracted) | Differential output to the next gain stage |
+| `outp`, `outn` | out | common mode 0.88 to 1.34 V (`out_cm_v`, S, extracted), differential output limits at 175 to 253 mV (`out_limit_mv` and `out_limit_reverse_mv`, D, extracted) | Differential output to the next gain stage |
 | `ibias` | in | 20 uA into the pin | Bias reference for every block |
 | `d0` to `d5` | in | CMOS, 0 or vdd | Coarse trim code from the FSM, `d5` most significant, 32 is zero |
 | `f0` to `f2` | in | CMOS | Fine trim code from the FSM, `f2` most significant, 3 is zero |
@@ -100,20 +102,20 @@ Each row of the specification, with its limit and its value at each corner. The 
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| `transimpedance` | Differential transimpedance at 1 MHz (dBOhm) | at least 66 | 71.37 | 74.21 | 72.65 | 69.64 | 68.11 | extracted | S |
-| `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 505 | 460 | 414 | 579 | 512 | extracted | S |
-| `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 505 | 460 | 414 | 579 | 512 | extracted | S |
-| `noise` | Input noise current from .noise, to 250 MHz (nA rms) | at most 200 | 122.1 | 105.4 | 142.6 | 111.8 | 150.5 | extracted | S |
-| `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 102.1 | 106.3 | 108.6 | 107.9 | 110.7 | extracted | S |
-| `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.57 | n/a | n/a | n/a | n/a | extracted | S |
-| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.57 | 99.31 | 99.51 | 99.63 | 99.76 | extracted | S |
+| `transimpedance` | Differential transimpedance at 1 MHz (dBOhm) | at least 66 | 71.38 | 74.20 | 72.69 | 69.61 | 68.13 | extracted | S |
+| `bandwidth` | -3 dB bandwidth (MHz) | at least 250 | 482 | 437 | 398 | 552 | 493 | extracted | S |
+| `bandwidth_stretch` | -3 dB bandwidth, stretch (MHz) | at least 300 | 482 | 437 | 398 | 552 | 493 | extracted | S |
+| `noise` | Input noise current from .noise, to 250 MHz (nA rms) | at most 200 | 122.4 | 105.5 | 143.0 | 112.1 | 151.1 | extracted | S |
+| `rgc_phase_margin` | RGC booster loop phase margin, lower side (deg) | at least 45 | 101.5 | 106.1 | 108.0 | 107.2 | 109.6 | extracted | S |
+| `eye_opening_typical` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.47 | n/a | n/a | n/a | n/a | extracted | S |
+| `eye_opening` | PRBS7 eye, 300 Mb/s, 100 uA pp (%) | at least 60 | 99.47 | 99.18 | 99.41 | 99.54 | 99.69 | extracted | S |
 | `calibration_cycles` | Clock cycles from reset release to `done` | at most 64 | 43 | 43 | 43 | 43 | 43 | extracted | S |
-| `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.033 | 0.030 | 0.026 | 0.021 | extracted | S |
-| `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 1.91 | 1.65 | n/a | n/a | n/a | extracted | S |
-| `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 1.91 | 1.65 | n/a | n/a | n/a | extracted | S |
-| `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 11.99 | 15.98 | n/a | n/a | n/a | extracted | S |
-| `supply_current` | Supply current after calibration (mA) | at most 8 | 2.476 | n/a | n/a | n/a | n/a | extracted | S |
-| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 0.68 | 0.87 | 1.43 | 0.43 | 0.52 | model against extracted | S |
+| `offset_trimmed` | Offset after trim, nominal devices (mV) | at most 15 | 0.029 | 0.034 | 0.030 | 0.026 | 0.021 | extracted | S |
+| `offset_trimmed_mismatch` | Offset after trim, worst of 20 samples (mV) | at most 15 | 2.75 | 1.85 | n/a | n/a | n/a | extracted | S |
+| `offset_trimmed_stretch` | Offset after trim, worst of 20 samples, stretch (mV) | at most 5 | 2.75 | 1.85 | n/a | n/a | n/a | extracted | S |
+| `offset_untrimmed` | Offset before trim, largest of 20 samples (mV) | reported | 11.06 | 14.37 | n/a | n/a | n/a | extracted | S |
+| `supply_current` | Supply current after calibration (mA) | at most 8 | 2.484 | n/a | n/a | n/a | n/a | extracted | S |
+| `model_bandwidth_agreement` | Model against transistors, -3 dB bandwidth (%) | at most 10 | 0.76 | 0.89 | 0.86 | 0.50 | 0.72 | model against extracted | S |
 | `logic_bench` | Self-checking FSM bench failures | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
 | `logic_reset` | Outputs unknown after reset, Icarus | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL | S |
 | `flow_setup_slack` | Worst setup slack of the routed FSM, slow and fast (ns) | at least 0 | 32.24 | n/a | n/a | n/a | n/a | flow | S |
@@ -123,16 +125,16 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `decision_small_typical` | Bit errors at 5 uA pp PRBS7, counted from 3.2 us (bits) | at most 0 | 0 | n/a | n/a | n/a | n/a | extracted | S |
 | `decision_small` | Bit errors at 5 uA pp PRBS7, counted from 3.2 us (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
 | `decision_overload` | Bit errors at 100 uA pp PRBS7, from 100 ns after `los` clears (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
-| `decision_jitter` | Data edge jitter at 5 uA pp, peak to peak (UI) | at most 0.3 | 0.045 | 0.060 | 0.046 | 0.044 | 0.057 | extracted | S |
-| `receiver_ready` | Wake to the first of an unbroken run of correct bits (us) | at most 3.2 | 2.58 | 2.60 | 2.63 | 2.52 | 2.53 | extracted | S |
-| `los_set_level` | Mean photocurrent at which `los` sets (uA) | at least 0.5 | 1.06 | 1.01 | 1.09 | 1.05 | 1.07 | extracted | S |
-| `los_clear_level` | Mean photocurrent at which `los` clears (uA) | at most 2.0 | 1.53 | 1.45 | 1.57 | 1.50 | 1.52 | extracted | S |
-| `los_hysteresis` | Clear over set level (dB) | at least 1 | 3.13 | 3.19 | 3.20 | 3.06 | 3.01 | extracted | S |
+| `decision_jitter` | Data edge jitter at 5 uA pp, peak to peak (UI) | at most 0.3 | 0.045 | 0.061 | 0.054 | 0.043 | 0.062 | extracted | S |
+| `receiver_ready` | Wake to the first of an unbroken run of correct bits (us) | at most 3.2 | 2.58 | 2.61 | 2.63 | 2.52 | 2.53 | extracted | S |
+| `los_set_level` | Mean photocurrent at which `los` sets (uA) | at least 0.5 | 1.06 | 1.02 | 1.09 | 1.05 | 1.06 | extracted | S |
+| `los_clear_level` | Mean photocurrent at which `los` clears (uA) | at most 2.0 | 1.53 | 1.47 | 1.58 | 1.49 | 1.50 | extracted | S |
+| `los_hysteresis` | Clear over set level (dB) | at least 1 | 3.13 | 3.18 | 3.19 | 3.06 | 3.00 | extracted | S |
 | `los_response` | Slower of `los` clearing and setting at 5 uA pp (us) | at most 0.85 | 0.24 | 0.26 | 0.29 | 0.18 | 0.19 | extracted | S |
 | `los_dark` | `los` high and `data` low in the dark after calibration | set | set | set | set | set | set | extracted | S |
 | `los_dark_mismatch` | The same, worst of 20 samples | set | set | set | n/a | n/a | n/a | extracted | S |
-| `la_trim_range` | Limiting amplifier trim code, 20 samples | 1 to 14 | 3 to 15 | 1 to 15 | n/a | n/a | n/a | extracted | S |
-| `los_trim_range` | Loss-of-signal trim code, 20 samples | 1 to 14 | 2 to 8 | 3 to 10 | n/a | n/a | n/a | extracted | S |
+| `la_trim_range` | Limiting amplifier trim code, 20 samples | 1 to 14 | 0 to 15 | 0 to 15 | n/a | n/a | n/a | extracted | S |
+| `los_trim_range` | Loss-of-signal trim code, 20 samples | 1 to 14 | 3 to 9 | 4 to 10 | n/a | n/a | n/a | extracted | S |
 | `squelch_until_done` | Stretches from reset release to `done` with `los` not high or `data` not low (a row of the project's own) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
 | `core_bandwidth` | -3 dB bandwidth of the drawn RGC core alone (MHz) | at least 250 | 559.9 | 492.7 | 460.9 | 635.9 | 591.4 | layout | C |
 | `stage_bandwidth` | -3 dB bandwidth of the drawn gain stage alone, driven as the RGC drives it (MHz) | at least 450 | 611.7 | 549.3 | 510.7 | 732.6 | 662.0 | layout | G |
@@ -140,7 +142,7 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `dac_output_capacitance` | Capacitance that the drawn DAC adds to `in_sig` at mid-code (fF) | at most 50 | 36.6 | 21.6 | 37.2 | 37.7 | 46.6 | layout | T |
 | `bias_settling` | Settling of `vbn`, `vbs` and `vbp` to 1 % after the supply ramp (ns) | at most 400 | 278.0 | 347.0 | 359.0 | 206.5 | 237.2 | layout | B |
 
-Every row with a value is met, the stretch rows too, except `la_trim_range`: the limiting amplifier's trim ends at 15, the top of its range, in 8 of the 40 samples, which `signoff/pending` lists (limiting amplifier note). The DAC note sets out what the trimmed residual is made of: the fine search's rounding and the comparator's offset. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours from the schematics, as the other benches do.
+Every row with a value is met, the stretch rows too, except `la_trim_range`: the limiting amplifier's trim ends at an end of its range in 4 of the 40 samples (0 in two, 15 in two), which `signoff/pending` lists (limiting amplifier note). The DAC note sets out what the trimmed residual is made of: the fine search's rounding and the comparator's offset. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours, which only load the loop, from their schematics.
 
 The model's fitted figures at each corner (transimpedance, pole pair, noise terms, coarse and fine steps and both rounding units) are in the model note, from the same `model` bench.
 
@@ -161,7 +163,7 @@ The `cal` bench measures the current from `vdd` in a 300 ns window after `done`,
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Supply current (mA) | 2.476 | 2.258 | 2.344 | 2.716 | 2.775 |
+| Supply current (mA) | 2.484 | 2.275 | 2.358 | 2.716 | 2.775 |
 
 ## Sensitivity
 
@@ -169,13 +171,13 @@ We estimate the input sensitivity from the input-referred noise. With Gaussian n
 
 | Corner | Input noise to 250 MHz (nA rms) | Sensitivity at BER 1e-12 (uA pp) |
 |---|---|---|
-| tt | 122.1 | 1.72 |
-| ss_cold | 105.4 | 1.48 |
-| ss_hot | 142.6 | 2.01 |
-| ff_cold | 111.8 | 1.57 |
-| ff_hot | 150.5 | 2.12 |
+| tt | 122.4 | 1.72 |
+| ss_cold | 105.5 | 1.48 |
+| ss_hot | 143.0 | 2.01 |
+| ff_cold | 112.1 | 1.58 |
+| ff_hot | 151.1 | 2.13 |
 
-The noise is the `noise` row of run S, and the sensitivity is `oma_sensitivity_ua` of the `density` bench in run D, which integrates the same band to the same figure. Both are extracted. The worst corner is ff_hot, at 2.12 uA pp, against 1.72 uA pp at tt. The density plot below is from run D, and its integral from 2.5 kHz to 250 MHz agrees with ngspice's within 0.6 % at every corner.
+The noise is the `noise` row of run S, and the sensitivity is `oma_sensitivity_ua` of the `density` bench in run D, which integrates the same band to the same figure. Both are extracted. The worst corner is ff_hot, at 2.13 uA pp, against 1.72 uA pp at tt. The density plot below is from run D, and its integral from 2.5 kHz to 250 MHz agrees with ngspice's within 0.7 % at every corner.
 
 ![Input-referred noise current density over the five corners](img/datasheet_noise.png)
 
@@ -185,12 +187,12 @@ The `transfer` bench of run D sweeps a DC photocurrent from -300 to +300 uA with
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| DC transimpedance (kohm) | 3.713 | 5.143 | 4.301 | 3.039 | 2.552 |
+| DC transimpedance (kohm) | 3.715 | 5.142 | 4.323 | 3.029 | 2.558 |
 | Input at 1 dB compression (uA) | 40.8 | 33.2 | 41.4 | 42.4 | 52.2 |
-| Output change there (mV) | 135.0 | 152.0 | 158.6 | 115.0 | 118.8 |
+| Output change there (mV) | 135.1 | 152.1 | 159.5 | 114.5 | 119.0 |
 | Input at 1 dB compression, negative (uA) | 39.9 | 32.2 | 39.7 | 41.7 | 51.3 |
 
-All figures are from run D (extracted). The lowest compression input is 33.2 uA at ss_cold, where the transimpedance is highest. The output limits at 175 mV (ff_cold) to 252 mV (ss_hot) either way (`out_limit_mv`, `out_limit_reverse_mv`), so the 100 uA pp of the eye bench drives the front end well into limiting. The eye row is met regardless, with the settled swing at 174 to 246 mV (`eye_swing_mv`, S). Above 1 dB compression the front end works as a limiting stage, and a linear reading of its output (for a received signal strength, for example) must stay below about 33 uA of photocurrent.
+All figures are from run D (extracted). The lowest compression input is 33.2 uA at ss_cold, where the transimpedance is highest. The output limits at 175 mV (ff_cold) to 253 mV (ss_hot) either way (`out_limit_mv`, `out_limit_reverse_mv`), so the 100 uA pp of the eye bench drives the front end well into limiting. The eye row is met regardless, with the settled swing at 173 to 245 mV (`eye_swing_mv`, S). Above 1 dB compression the front end works as a limiting stage, and a linear reading of its output (for a received signal strength, for example) must stay below about 33 uA of photocurrent.
 
 The input node itself holds up to far larger currents. `in_sig` moves by at most 41 mV from its dark level up to 150 uA (`in_sig_shift_150ua_mv`, D), and rises by more than 0.1 V only above 177 uA (ss_cold) to 192 uA (ff_hot) (`in_sig_rise_100mv_ua`, D). There the photocurrent reaches M1's dark current and M1 turns off. The part of the plot beyond that is outside the photodiode's operating range.
 

@@ -98,7 +98,7 @@ Ten fixed-seed samples at tt (`signoff sim benches/blocks/blocks.toml limiting -
 
 The trim range of about +/-7 mV at tt covers only 2 sigma, so the row that keeps `la_trim` within codes 1 to 14 over the mismatch samples will fail. Most of the sigma comes from the two pairs of `la_input`, whose device is fixed by the front end (design failure note "Limiting amplifier offset exceeds the trim range").
 
-The sign-off run bears this out in the whole receiver. Over the 20 samples of the `cal` bench at tt `la_trim` ends between 3 and 15, and at ss_cold between 1 and 15, with 15 in 4 samples at each corner (`signoff run signoff/runeye.toml`, row `la_trim_range`, extracted core and schematic receiver). Every sample at the end of the range is at the top, so the offset distribution in the top is skewed towards a positive switching point as well as wide. The row is listed in `signoff/pending`. A fifth trim bit or larger `la_input` pairs has not been tried.
+The sign-off run bears this out in the whole receiver. Over the 20 samples of the `cal` bench `la_trim` ends between 0 and 15 at tt and at ss_cold, at 0 in sample 13 and at 15 in sample 18 at both corners (row `la_trim_range` of `signoff run signoff/runeye.toml` in the clean-clone CI run recorded in the README, front end extracted and schematic receiver). The run before the four blocks were drawn had drawn other samples and ended at 15 in 4 samples at each corner. The row is listed in `signoff/pending`. A fifth trim bit or larger `la_input` pairs has not been tried.
 
 ### Operating point at tt
 

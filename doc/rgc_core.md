@@ -41,21 +41,21 @@ In the `loop` bench of the sign-off run (Tian probe at the M1 gates of the extra
 ## Departures from the plan
 
 - The RB drop at ss_cold is 0.18 V, not the plan's 0.25 V. The low-threshold devices at ss, -40 C need about 0.78 V for M1 (with its body effect) and 0.62 V for MB. In scratch sizing runs with an ideal sink, widening M1 and MB threefold (to 120 and 60 um) raised the drop from 0.18 V only to 0.24 V, and M1's gate capacitance enters the input multiplied by the booster gain. Tying M1's body to its source in its own p-well gave 0.27 V at 60 and 60 um, at the cost of a well junction on the photodiode node. We kept the smaller devices and accept the lower booster gain at ss_cold (1.53), which the bandwidth (474 MHz at ss_cold) and the phase margin (106 degrees) absorb, both from the sign-off run on the extracted core.
-- RD is 2.4 k, not 1.6 k, and M1 runs at 185 uA, not 250 uA. The gain stage keeps a 0.1 V load drop so that its followers stay high enough at ss_cold for the next stage, which limits its gain to about 1.55, so RD carries more of the transimpedance. The lower M1 current lowers the sink current and its noise. The bandwidth stays at 428 MHz or more over the corners (sign-off run, extracted core).
+- RD is 2.4 k, not 1.6 k, and M1 runs at 185 uA, not 250 uA. The gain stage keeps a 0.1 V load drop so that its followers stay high enough at ss_cold for the next stage, which limits its gain to about 1.55, so RD carries more of the transimpedance. The lower M1 current lowers the sink current and its noise. The bandwidth stays at 398 MHz or more over the corners (sign-off run, all five front-end blocks extracted).
 
 ## Noise
 
-From the `noise` bench's post log in `signoff run signoff/runeye.toml` (extracted core with the other blocks schematic, the same breakdown that `make review` prints), input-referred, nA rms to 250 MHz, both sides counted:
+From the `noise` bench's post log in `signoff run signoff/runeye.toml` (the clean-clone CI run recorded in the README, all five front-end blocks extracted, the same breakdown that `make review` prints), input-referred, nA rms to 250 MHz, both sides counted. The bias block, the receiver and the comparator add 0.9, 1.1 and 0 nA at tt:
 
 | Source | tt | ff_hot |
 |---|---|---|
-| RD | 59.0 | 71.5 |
+| RD | 59.1 | 71.6 |
 | Input sinks MS with RSS | 74.8 | 89.7 |
-| Booster MB, RB, RSB | 50.7 | 52.2 |
-| M1 | 14.5 | 19.4 |
-| Gain stage | 39.0 | 66.8 |
-| DAC at the zero trim | 38.7 | 43.6 |
-| Total | 122.1 | 150.5 |
+| Booster MB, RB, RSB | 51.3 | 53.3 |
+| M1 | 14.7 | 19.7 |
+| Gain stage | 39.2 | 67.0 |
+| DAC at the zero trim | 38.6 | 43.8 |
+| Total | 122.4 | 151.1 |
 
 Earlier figures in this note's history stopped at 223.9 MHz (design failure note "Noise integrated to 224 MHz, not 250 MHz"). The booster's share rose most when the band was made whole, because its noise reaches the input mainly near the top of the band.
 
