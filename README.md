@@ -27,7 +27,7 @@ The receiver's pins that reach the system:
 |---|---|---|
 | `data` | out, CMOS | Decided data, `decision` and `done` and not `los`, so low from reset until calibration is done and while the light is lost |
 | `los` | out, CMOS | Loss of signal, high from reset until `done`, then high while the mean photocurrent is below the set level (about 1.06 uA at tt) until it rises above the clear level (about 1.53 uA) |
-| `pd_return` | supply | Return of the replica's 0.5 pF dummy, tied to the photodiode's own return (drawn core, below) |
+| `pd_return` | supply | Return of the replica's 0.5 pF dummy, tied to the photodiode's own return (drawn blocks, below) |
 
 ## Results
 
