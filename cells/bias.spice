@@ -78,12 +78,12 @@ XCPREF vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10                             
 
 * START-UP PULL-DOWN ON VBP
 * The DAC gates hold vbp near vdd through the supply ramp, far above its working level.
-* A replica unit works against 0.3 to 0.45 uA from vbn. While vbp is high the replica
+* A replica unit works against 0.30 to 0.43 uA from vbn. While vbp is high the replica
 * loses, kick goes high and XMKN pulls vbp down. In operation the replica can carry its
 * full 1 uA, so kick stays low and XMKN is off.
 XMKR kick_det vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6          ; one DAC unit
 XMKS kick_det vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; under half a unit at every corner
-XMKIP kick kick_det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKIP kick kick_det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; inverter, l=1 keeps its through current small
 XMKIN kick kick_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKN vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; with the 16 uA reference, brings ss_hot under 400 ns (bias wake failure note)
 .ends bias

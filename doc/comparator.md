@@ -145,7 +145,7 @@ The extracted figures come from `signoff run signoff/comparator.toml` and the sc
 | `comparator.hysteresis_mv` (mV) | extracted | 0 | -0.016 | -0.016 | +0.016 | +0.016 | |
 | `comparator.hysteresis_mv` (mV) | schematic | +0.008 | -0.008 | -0.008 | +0.008 | 0 | |
 
-Both netlists lie within one resolution step of zero offset at every corner, so the drawing adds no offset that the bench can resolve. The extracted hysteresis stays within two bisection steps.
+Both netlists lie within one resolution step of zero offset at every corner, so the drawing adds no offset that the bench can resolve. The row can fail for the slip it guards. `tests/faults/comparator_latch_load.patch` (2 fF on `set_n` alone) applied by hand to a copy of the project gives 2.91 mV at tt (`signoff sim signoff/comparator.toml comparator --corner tt --schematic` in the copy), against the limit of 0.5 mV. It is kept out of CI, because the drawn block is judged extracted and the slip is a schematic capacitor. The extracted hysteresis stays within two bisection steps.
 
 The same run ends in SIGNOFF PASS. It finds no DRC violation in the KLayout deck or Magic's full rules, and an LVS match of 55 devices and 8 ports. It gives an area of 2601.8 um2 (`comparator.area_um2`, 29.25 by 88.95 um including the tap implants) and 308.3 fF of extracted wiring capacitance (`comparator.wiring_fF`), and took about 1.5 CPU minutes for the five corners. Density rules do not apply to the block, which is not a finished tile. signoff runs no antenna check on a drawn block, so `make antenna` runs Magic's check with the kit's antenna rules in its place (listed in `signoff/pending`), and it finds no violation here.
 

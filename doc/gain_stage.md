@@ -75,7 +75,7 @@ The `stage` bench (`benches/stage.sp`) drives the stage as the RGC does. Each in
 | ff_cold | 798.0 | 732.6 | -8.2 % |
 | ff_hot | 719.1 | 662.0 | -7.9 % |
 
-The extracted column comes from `signoff run signoff/gain_stage.toml`, and the schematic one from `signoff sim signoff/gain_stage.toml stage --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`. The row asks for at least 450 MHz at every corner. The plan's 585 to 830 MHz was a schematic figure with a second `gain_stage` as the load, and the receiver loads the stage more.
+The extracted column comes from `signoff run signoff/gain_stage.toml`, and the schematic one from `signoff sim signoff/gain_stage.toml stage --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`. The row can fail for a heavy output load. `tests/faults/gain_output_wire.patch` (400 fF on each output) applied by hand to a copy of the project gives 377.8 MHz at ss_hot (`signoff sim signoff/gain_stage.toml stage --corner ss_hot --schematic` in the copy), against the limit of 450 MHz. It is kept out of CI for the same reason as the comparator's latch-load slip: the drawn block is judged extracted. The row asks for at least 450 MHz at every corner. The plan's 585 to 830 MHz was a schematic figure with a second `gain_stage` as the load, and the receiver loads the stage more.
 
 The same sign-off run ends in SIGNOFF PASS. It gives an area of 1763.6 um2 (`gain_stage.area_um2`, 28.15 by 62.65 um with the implants) and 194.4 fF of extracted wiring capacitance (`gain_stage.wiring_fF`), with no DRC violation in the KLayout deck or Magic's full rules and an LVS match of 11 devices and 7 ports. It takes about 12 s of CPU time. Density rules do not apply to the block, which is not a finished tile. signoff runs no antenna check on a drawn block, so `make antenna` runs Magic's check with the kit's antenna rules in its place (listed in `signoff/pending`), and it finds no violation here.
 
