@@ -250,5 +250,5 @@ The following were not run with the committed testbench:
 
 - Settling and glitch charge after a code change, and the output capacitance of every port but `iout_sig` at mid-code.
 - Transients with mismatch, and mismatch at ss_hot, ff_cold and ff_hot.
-- Supply and substrate coupling, and the start-up of `vbp` with the added fine units' gate area on it.
+- Supply and substrate coupling. The start-up of `vbp` with every unit gate on it is the bias block's settling row (bias note).
 - The block testbench on the extracted DAC. It runs on the schematic, and the drawing enters only through the output capacitance row (see Layout).
