@@ -60,7 +60,7 @@ The receiver's rows come from the same run. `sens` wakes the receiver, lets the 
 | Bit errors at 5 uA pp, bits counted from 3.2 us | 0 | 0 of 212 | 0 | every corner | front end extracted |
 | Bit errors at 100 uA pp, from 100 ns after `los` clears | 0 | 0 of 209 | 0 | every corner | front end extracted |
 | Data edge jitter at 5 uA pp, peak to peak | at most 0.3 UI | 0.045 | 0.062 | ff_hot | front end extracted |
-| Wake to the first of an unbroken run of correct bits | at most 3.2 us | 2.58 | 2.63 | ss_hot | front end extracted |
+| Start of a 200 ns ramp of `vdd` and `ibias`, `rst_n` released at its end, to the first of an unbroken run of correct bits | at most 3.2 us | 2.58 | 2.63 | ss_hot | front end extracted |
 | `los` set level, mean photocurrent | at least 0.5 uA | 1.06 | 1.02 | ss_cold | front end extracted |
 | `los` clear level, mean photocurrent | at most 2.0 uA | 1.53 | 1.58 | ss_hot | front end extracted |
 | `los` hysteresis | at least 1 dB | 3.13 | 3.00 | ff_hot | front end extracted |
@@ -92,7 +92,7 @@ All five blocks of the front end are drawn, each by a short Magic Tcl script fro
 | `gain_stage` | bandwidth driven as the RGC drives it, loaded by the receiver (MHz) | at least 450 | 611.7 | 549.3 | 510.7 | 732.6 | 662.0 | 1763.6 (28.2 x 62.7 um) |
 | `comparator` | switching point with nominal devices (mV) | -0.5 to 0.5 | +0.004 | -0.004 | -0.004 | +0.004 | +0.004 | 2601.8 (29.3 x 89.0 um) |
 | `dac` | capacitance added to `in_sig` at mid-code (fF) | at most 50 | 36.6 | 21.6 | 37.2 | 37.7 | 46.6 | 2739.8 (65.3 x 42.0 um) |
-| `bias` | settling of `vbn`, `vbs` and `vbp` to 1 % after the supply ramp (ns) | at most 400 | 278.0 | 347.0 | 359.0 | 206.5 | 237.2 | 2927.7 (75.7 x 38.7 um) |
+| `bias` | settling of `vbn`, `vbs` and `vbp` to 1 % after a 200 ns ramp of `vdd` and `ibias` (ns) | at most 400 | 278.0 | 347.0 | 359.0 | 206.5 | 237.2 | 2927.7 (75.7 x 38.7 um) |
 
 <img src="doc/img/rgc_core_layout.png" alt="rgc_core layout" height="220"> <img src="doc/img/gain_stage_layout.png" alt="gain_stage layout" height="220"> <img src="doc/img/comparator_layout.png" alt="comparator layout" height="220"> <img src="doc/img/dac_layout.png" alt="dac layout" height="150"> <img src="doc/img/bias_layout.png" alt="bias layout" height="150">
 

@@ -61,7 +61,7 @@ The `bias` bench (`benches/bias_settle.sp`) ramps vdd from 0 to its corner value
 | ff_cold | 213.2 | 206.5 | -3.1 % |
 | ff_hot | 241.0 | 237.2 | -1.6 % |
 
-The extracted column comes from `signoff run signoff/bias.toml`, and the schematic one from `signoff sim signoff/bias.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`. The row asks for at most 400 ns at every corner. `vbp` is the last line to settle at every corner, and `vbs` settles 3 to 65 ns before it. The extraction adds tens of fF to lines that carry pF of gate, so it moves the figure little either way. The operating points shift by about 1 mV between schematic and extraction (the drawn devices are single fingers with their own junction areas where the schematic has nf = 2), and the pull-down takes `vbp` deeper in the extraction (to 0.39 V against 0.44 V at tt), so the figure moves a few percent in both directions.
+The extracted column comes from `signoff run signoff/bias.toml`, and the schematic one from `signoff sim signoff/bias.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`. The row asks for at most 400 ns at every corner. A faster ramp settles later, and a 10 ns ramp misses 400 ns at ss_hot (in a run of the whole analog top with the control pins at their reset levels, which is not one of the committed benches). `vbp` is the last line to settle at every corner, and `vbs` settles 3 to 65 ns before it. The extraction adds tens of fF to lines that carry pF of gate, so it moves the figure little either way. The operating points shift by about 1 mV between schematic and extraction (the drawn devices are single fingers with their own junction areas where the schematic has nf = 2), and the pull-down takes `vbp` deeper in the extraction (to 0.39 V against 0.44 V at tt), so the figure moves a few percent in both directions.
 
 `signoff sim signoff/bias.toml bias --corner ss_hot --at t_stop=4u` runs the extracted block for 4 us. It gives the same 359.1 ns, and final values within 0.0002 % of the 1.2 us run.
 

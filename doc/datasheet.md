@@ -126,7 +126,7 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `decision_small` | Bit errors at 5 uA pp PRBS7, counted from 3.2 us (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
 | `decision_overload` | Bit errors at 100 uA pp PRBS7, from 100 ns after `los` clears (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | S |
 | `decision_jitter` | Data edge jitter at 5 uA pp, peak to peak (UI) | at most 0.3 | 0.045 | 0.061 | 0.054 | 0.043 | 0.062 | extracted | S |
-| `receiver_ready` | Wake to the first of an unbroken run of correct bits (us) | at most 3.2 | 2.58 | 2.61 | 2.63 | 2.52 | 2.53 | extracted | S |
+| `receiver_ready` | Start of a 200 ns ramp of `vdd` and `ibias`, `rst_n` released at its end, to the first of an unbroken run of correct bits (us) | at most 3.2 | 2.58 | 2.61 | 2.63 | 2.52 | 2.53 | extracted | S |
 | `los_set_level` | Mean photocurrent at which `los` sets (uA) | at least 0.5 | 1.06 | 1.02 | 1.09 | 1.05 | 1.06 | extracted | S |
 | `los_clear_level` | Mean photocurrent at which `los` clears (uA) | at most 2.0 | 1.53 | 1.47 | 1.58 | 1.49 | 1.50 | extracted | S |
 | `los_hysteresis` | Clear over set level (dB) | at least 1 | 3.13 | 3.18 | 3.19 | 3.06 | 3.00 | extracted | S |
@@ -140,7 +140,7 @@ Each row of the specification, with its limit and its value at each corner. The 
 | `stage_bandwidth` | -3 dB bandwidth of the drawn gain stage alone, driven as the RGC drives it (MHz) | at least 450 | 611.7 | 549.3 | 510.7 | 732.6 | 662.0 | layout | G |
 | `comparator_offset` | Switching point of the drawn comparator, nominal devices (mV) | -0.5 to 0.5 | +0.004 | -0.004 | -0.004 | +0.004 | +0.004 | layout | K |
 | `dac_output_capacitance` | Capacitance that the drawn DAC adds to `in_sig` at mid-code (fF) | at most 50 | 36.6 | 21.6 | 37.2 | 37.7 | 46.6 | layout | T |
-| `bias_settling` | Settling of `vbn`, `vbs` and `vbp` to 1 % after the supply ramp (ns) | at most 400 | 278.0 | 347.0 | 359.0 | 206.5 | 237.2 | layout | B |
+| `bias_settling` | Settling of `vbn`, `vbs` and `vbp` to 1 % after a 200 ns ramp of `vdd` and `ibias` (ns) | at most 400 | 278.0 | 347.0 | 359.0 | 206.5 | 237.2 | layout | B |
 
 Every row with a value is met, the stretch rows too, except `la_trim_range`: the limiting amplifier's trim ends at an end of its range in 4 of the 40 samples (0 in two, 15 in two), which `signoff/pending` lists (limiting amplifier note). The DAC note sets out what the trimmed residual is made of: the fine search's rounding and the comparator's offset. The loop bench opens the extracted core at each M1 gate and takes the core's neighbours, which only load the loop, from their schematics.
 
