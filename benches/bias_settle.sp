@@ -47,6 +47,9 @@ CWB2 vbs 0 15f
 CWB3 vbp 0 20f
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(vbn) v(vbs) v(vbp)
 tran 1n $&t_stop 0 1n
 wrdata bias_settle.dat v(vbn) v(vbs) v(vbp)

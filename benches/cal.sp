@@ -21,6 +21,9 @@ VDIG vdig 0 {vdd}
 IPD 0 pd dc {input_ua * 1u}
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(vdd) v(outp) v(outn) v(in_sig) v(xdut.xcore.gate_sig) v(xdut.xlai.tail_sig) v(clk_buf) v(rst_buf) v(done) i(VDD)
 + v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(f0) v(f1) v(f2)
 + v(la_trim0) v(la_trim1) v(la_trim2) v(la_trim3) v(los_trim0) v(los_trim1) v(los_trim2) v(los_trim3) v(los) v(data)

@@ -28,6 +28,9 @@ XCMP inp inn clk vdd out vbn vdd 0 comparator
 XOUTBUF out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_1
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(out) v(vdd)
 set steps = 11
 

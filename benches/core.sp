@@ -35,6 +35,9 @@ CWB2 vbs 0 15f
 CWB3 vbp 0 15f
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 ac dec 40 1e5 1e10
 let zt = mag(v(out_sig) - v(out_rep))
 wrdata core.dat zt

@@ -21,6 +21,9 @@ VSIG iout_sig 0 dc 0.7 ac 1
 VREP iout_rep 0 dc 0.7
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 op
 let level = v(level_sig)
 echo "hold_v = $&level"

@@ -16,6 +16,9 @@ IREF vdd ibias pwl(0 0 {t_ramp} 20u)
 VDIG vdig 0 {vdd}
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(vdd) v(outp) v(outn) v(done) v(in_sig) v(xdut.xcore.gate_sig) v(xdut.xlai.tail_sig) v(data) v(los)
 * Steps are capped between edges, and ngspice shortens them at every clock and data edge.
 tran 10p 3.23u 0 250p

@@ -22,6 +22,9 @@ IPD 0 pd_src pwl(0 0 {t_start} 0 {t_start + t_rise} {i_peak} {t_start + 2 * t_ri
 VIPD pd_src pd 0
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(done) v(los) v(outp) v(outn) v(xdut.thp) v(xdut.thn) i(VIPD)
 tran 1n 6.5u 0 2n
 let vdiff = v(outp) - v(outn)

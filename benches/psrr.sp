@@ -22,6 +22,9 @@ CDATA data 0 20f
 CLOS los 0 20f
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 op
 let out_cm_v = 0.5 * (v(outp) + v(outn))
 echo "out_cm_v = $&out_cm_v"

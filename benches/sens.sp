@@ -16,6 +16,9 @@ IREF vdd ibias pwl(0 0 {t_ramp} 20u)
 VDIG vdig 0 {vdd}
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(done) v(data) v(los)
 * Steps are capped at 1 ns between edges, as in the cal bench, and ngspice shortens them at every
 * clock and data edge. data is judged only at its crossings, so it needs no finer grid.

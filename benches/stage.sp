@@ -38,6 +38,9 @@ CXP outp vdd {cwell_extra}
 CXN outn vdd {cwell_extra}
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 op
 let out_cm = (v(outp) + v(outn)) / 2
 echo "out_cm_v = $&out_cm"

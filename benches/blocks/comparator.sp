@@ -41,6 +41,9 @@ XCMP inp inn clk en out vbn vdd 0 comparator
 XOUTBUF out 0 0 vdig vdig out_buf sky130_fd_sc_hd__buf_1
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(out) v(clk) v(vdd) v(inp) v(inn) v(inp_src) v(xcmp.pre_n) v(xcmp.pre_p) v(xcmp.pre_tail) i(VDD)
 set steps = 12
 

@@ -8,6 +8,9 @@ IREF vdd ibias 20u
 IPD 0 pd dc 0
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 op
 let m1_sig_ua = @m.xdut.xcore.xm1s.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 let m1_rep_ua = @m.xdut.xcore.xm1r.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6

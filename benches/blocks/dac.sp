@@ -53,6 +53,9 @@ XBUFRF rf_in 0 0 vdig vdig round_fine sky130_fd_sc_hd__buf_2
 XBUFTEST test_in 0 0 vdig vdig test sky130_fd_sc_hd__buf_2
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 * Vectors made before the first analysis live in the constant plot and outlast every run.
 let supply = 0
 let code = 0

@@ -92,6 +92,9 @@ XDECBUFB decisionb 0 0 vdig vdig decisionb_buf sky130_fd_sc_hd__buf_1
 CDATAB datab 0 20f
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(vdd) v(inp) v(inn) v(thp) v(thn) v(la1p) v(la1n) v(la2p) v(la2n) v(la3p) v(la3n) v(decision) v(data)
 save v(done) v(los) v(fast) v(sweep) v(decisionb) v(lb3p) v(lb3n) i(VDD)
 save v(xlai.tail_sig) v(xlai.tail_thr) v(xls1.tail) v(xls2.tail) v(xtoc.tail) v(xtoc.ota)

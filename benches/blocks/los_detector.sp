@@ -55,6 +55,9 @@ XRAWBUF los_raw 0 0 vdig vdig los_raw_buf sky130_fd_sc_hd__buf_1
 CLOS los 0 20f
 
 .control
+* One thread a run: the runs go in parallel, one to a core, and ngspice's default of two
+* OpenMP threads a run takes more CPU time for the same result.
+set num_threads=1
 save v(thp) v(thn) v(thp_src) v(los_raw) v(los) v(done) vdd#branch v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n)
 save v(xdut.tail_in) v(xdut.tail_ref) v(xdut.tail2) v(xdut.tail3) v(xdut.mid) v(xdut.refp) v(xdut.refn) v(xdut.d3) v(xdut.src3)
 save v(los_trim3) v(vbp)
