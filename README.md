@@ -130,7 +130,7 @@ make eye     # the whole front end calibrating and taking PRBS7 at tt, with buil
 make test    # the pytest suite: measurements with known answers and the FSM in d_cosim
 ```
 
-Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the five blocks of the front end (`make layout`, Magic from the kit's device generators, into `build/layout/`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests, the antenna check and `signoff run` on every configuration in `signoff/` (the front end's and one for each drawn block), prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at ac740bb on this machine's 8 cores it took 1540 s (26 minutes) and 117.7 CPU minutes, above the aim of 60 and within the limit of 180 (the datasheet's `transfer` and `density` runs shared the machine for part of it, which lengthens the wall time more than the CPU minutes). With the receiver and only the core drawn the same CI had taken 1071 s and 87.6 CPU minutes. Simulating the four newly drawn blocks extracted made each run of the front end about half as long again: the extraction keeps the drawn fingers and the dummies as separate devices (527 transistors in the five blocks against 353 in their schematics) and adds about 1,100 wiring capacitors. Against that, `sens` now caps its steps at 1 ns between edges, as `cal` does, which made it about a third shorter and moved its jitter by at most 0.007 UI (design failure note on the step grid). A second clean-clone run at bae21c3, which changed only documents and a comment, took 1524 s and 120.3 CPU minutes on its own and gave the same figures, and a third at 5beb3cc (documents, pending rows and a comment) took 1734 s and 142.9 CPU minutes with the same figures again. On another machine of the same kind, on which the `los_detector` block bench takes 51 s of CPU where its note gives about 25, a clean clone at 46015c9 (documents only) took 5122 s and 423.4 CPU minutes with the same figures. ngspice is built with OpenMP and takes two threads a run unless told otherwise, while signoff runs one deck a core, so every deck now sets `num_threads=1` in its control section. At 3a83d96 the same machine then took 4069 s and 360.3 CPU minutes, again with the same figures, which is above the limit of 180 and stays in `signoff/pending` (`ci_cpu_minutes`). The four block configurations and the antenna check add about 3 CPU minutes. The other transients are already short: `cal` starts at the wake and reads the untrimmed offset in the 300 ns after reset is asserted again, `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
+Both install the Python packages of `requirements.txt` and build the FSM's d_cosim library from source with `ngspice vlnggen`. `make eye` also draws the five blocks of the front end (`make layout`, Magic from the kit's device generators, into `build/layout/`). `make model` compiles the Verilog-A model with OpenVAF into `build/model/runeye_fe.osdi`. The full sign-off is `make signoff`, and `.ci/run` is what CI runs on a clean clone: it builds everything, runs the tests, the antenna check and `signoff run` on every configuration in `signoff/` (the front end's and one for each drawn block), prints `signoff/pending`, its own wall time and its CPU minutes (user plus system of every finished child), which must stay under 180 so that a machine with 2 cores still finishes in CI's time. On a clean clone of main at ac740bb on this machine's 8 cores it took 1540 s (26 minutes) and 117.7 CPU minutes, above the aim of 60 and within the limit of 180 (the datasheet's `transfer` and `density` runs shared the machine for part of it, which lengthens the wall time more than the CPU minutes). With the receiver and only the core drawn the same CI had taken 1071 s and 87.6 CPU minutes. Simulating the four newly drawn blocks extracted made each run of the front end about half as long again: the extraction keeps the drawn fingers and the dummies as separate devices (527 transistors in the five blocks against 353 in their schematics) and adds about 1,100 wiring capacitors. Against that, `sens` now caps its steps at 1 ns between edges, as `cal` does, which made it about a third shorter and moved its jitter by at most 0.007 UI (design failure note on the step grid). A second clean-clone run at bae21c3, which changed only documents and a comment, took 1524 s and 120.3 CPU minutes on its own and gave the same figures, and a third at 5beb3cc (documents, pending rows and a comment) took 1734 s and 142.9 CPU minutes with the same figures again. On another machine of the same kind, on which the `los_detector` block bench takes 51 s of CPU where its note gives about 25 (`signoff sim benches/blocks/blocks.toml los_detector --corner tt -j 1`), a clean clone at 46015c9 (documents only) took 5122 s and 423.4 CPU minutes with the same figures. ngspice is built with OpenMP and takes two threads a run unless told otherwise, while signoff runs one deck a core, so every deck now sets `num_threads=1` in its control section. At 3a83d96 the same machine then took 4069 s and 360.3 CPU minutes, and at c20e651 3696 s and 330.5, again with the same figures. That is above the limit of 180 and stays in `signoff/pending` (`ci_cpu_minutes`, design failure note on ngspice's two threads). The four block configurations and the antenna check add about 3 CPU minutes. The other transients are already short: `cal` starts at the wake and reads the untrimmed offset in the 300 ns after reset is asserted again, `sens` ends 0.9 us after the light stops so that a `los` response up to that can still be measured, and `los` ramps no faster than 1.5 uA/us so that the comparator's own delay stays out of the hysteresis.
 
 Outside CI, `make blocks` runs the comparator and DAC testbenches with their mismatch samples and the limiting amplifier and loss-of-signal testbenches with nominal devices, `make crossings` and `make range` the crossing and trim-range runs, `make psrr` the supply rejection from `vdd` and `pd_return`, and `make review` the design review's rounding, headroom and noise runs. `make model-prbs` carries 10,160 bits of PRBS7 with noise through the model at ss_cold and ff_hot, `make fault-model` fits the model on a copy with the planted RD fault, `make logic` and `make flow` run the FSM's bench and flow by hand, and `make datasheet` redraws the datasheet's plots from the last `make signoff`.
 
